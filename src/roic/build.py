@@ -1,0 +1,44 @@
+"""Library build"""
+
+from pathlib import Path
+
+from .cells.amp import amp
+from .cells.primitives import current_mirror, diff_pair
+
+
+def cells(kit, spec, split):
+    """Every cell built so far, by name."""
+    sizes = spec["amp"][kit.NAME]
+    bias = current_mirror(kit, "current_mirror", "nmos", sizes["bias_mirror"])
+    pair = diff_pair(kit, "diff_pair", sizes["input_pair"])
+    amplifier = amp(kit, "amp", sizes, parts={"current_mirror": bias, "diff_pair": pair})
+    return {cell.name: cell for cell in (bias, pair, amplifier)}
+
+
+def build(kit, spec, split, folder):
+    """Write the netlist, GDS and build report of every cell under folder; return the written paths."""
+    folder = Path(folder)
+    built = cells(kit, spec, split)
+    (folder / "spice").mkdir(parents=True, exist_ok=True)
+    (folder / "gds").mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, cell in built.items():
+        spice = folder / "spice" / f"{name}.spice"
+        spice.write_text(cell.netlist(kit))
+        gds = folder / "gds" / f"{name}.gds"
+        cell.drawing.write_gds(gds)
+        written += [spice, gds]
+
+    # report what was drawn and how
+    lines = [f"roic build report: kit {kit.NAME}, N = {split}", ""]
+    lines.append("Placement and routing use laygo2 templates and grids; shapes are exported through klayout.db.")
+    lines.append("Guard rings, MIM arrays, block-level trunks and via stacks are drawn as plain boxes in the laygo2")
+    lines.append("database, because they follow no placement grid.")
+    lines.append("")
+    for name, cell in built.items():
+        lines.append(f"{name}:")
+        lines += [f"  {note}" for note in dict.fromkeys(cell.notes)]
+    report = folder / "report.txt"
+    report.write_text("\n".join(lines) + "\n")
+    written.append(report)
+    return written

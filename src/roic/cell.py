@@ -1,0 +1,58 @@
+"""Cell description"""
+
+import dataclasses
+
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    kind: str  # nmos, pmos or mim
+    nets: tuple  # MOS: drain, gate, source, body; MIM: top, bottom
+    w: float  # um; a MOS finger width or a MIM unit width
+    l: float  # um
+    m: int = 1  # parallel fingers or units
+    dummy: bool = False
+
+
+@dataclasses.dataclass
+class Cell:
+    """One circuit: ports, devices and child cells, with the layout drawn from the same objects."""
+
+    name: str
+    ports: list
+    devices: list = dataclasses.field(default_factory=list)
+    instances: list = dataclasses.field(default_factory=list)  # (name, Cell, {child port: net})
+    drawing: object = None
+    notes: list = dataclasses.field(default_factory=list)
+
+    def device(self, name):
+        return next(device for device in self.devices if device.name == name)
+
+    def children(self):
+        """Every cell below this one, each once, deepest first."""
+        found = {}
+        for _name, child, _nets in self.instances:
+            for deeper in child.children():
+                found.setdefault(deeper.name, deeper)
+            found.setdefault(child.name, child)
+        return list(found.values())
+
+    def subcircuit(self, kit):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        for device in self.devices:
+            model = kit.MODELS[device.kind]
+            if device.kind == "mim":
+                lines.append(f"X{device.name} {' '.join(device.nets)} {model} W={device.w:g} L={device.l:g} m={device.m}")
+            else:
+                lines.append(f"X{device.name} {' '.join(device.nets)} {model} W={device.w:g} L={device.l:g} nf=1 m={device.m}")
+        for name, child, nets in self.instances:
+            lines.append(f"X{name} {' '.join(nets[port] for port in child.ports)} {child.name}")
+        lines.append(".ends")
+        return "\n".join(lines)
+
+    def netlist(self, kit):
+        """SPICE text with this cell and every cell below it."""
+        parts = [f"* {self.name}, written by roic for {kit.NAME}"]
+        parts += [child.subcircuit(kit) for child in self.children()]
+        parts.append(self.subcircuit(kit))
+        return "\n\n".join(parts) + "\n"

@@ -1,0 +1,93 @@
+"""Two-stage Miller amplifier"""
+
+from ..cell import Cell, Device
+from ..layout.draw import Drawing
+from ..layout.mim import mim_array
+from ..layout.mos import CLEARANCE, RING, guard_ring, via_stack
+from ..layout.route import TRUNK, trunks
+from .primitives import common_centroid, current_mirror, diff_pair
+
+PORTS = ["VDDA", "VSSA", "INP", "INN", "OUT", "IBIAS"]
+GAP = 2000
+
+
+def amp(kit, name, size, parts=None):
+    """NMOS input pair on a PMOS mirror, PMOS common-source second stage, Miller capacitor from OUT to X.
+
+    parts may hold cells already built for the same sizes, so a library writes each primitive once."""
+    parts = parts or {}
+    bias = parts.get("current_mirror") or current_mirror(kit, "current_mirror", "nmos", size["bias_mirror"])
+    pair = parts.get("diff_pair") or diff_pair(kit, "diff_pair", size["input_pair"])
+    load = current_mirror(kit, "load_mirror", "pmos", size["load_mirror"])
+    stage = size["output_stage"]
+    driver = common_centroid(kit, "output_stage", "pmos", stage, [("M6", stage["units"], "OUT", "X")], "VDDA")
+
+    cell = Cell(name, PORTS)
+    connections = [
+        ("BIAS", bias, {"REF": "IBIAS", "OUT1": "TAIL", "OUT2": "OUT", "VSSA": "VSSA"}),
+        ("PAIR", pair, {"D1": "D1", "INN": "INN", "D2": "X", "INP": "INP", "TAIL": "TAIL", "VSSA": "VSSA"}),
+        ("LOAD", load, {"REF": "D1", "OUT1": "X", "VDDA": "VDDA"}),
+        ("DRV", driver, {"OUT": "OUT", "X": "X", "VDDA": "VDDA"}),
+    ]
+    cell.instances = connections
+    miller = size["miller"]
+    cell.devices.append(Device("CC", "mim", ("OUT", "X"), miller["unit_w"], miller["unit_l"], m=miller["columns"] * miller["rows"]))
+
+    # blocks side by side, bottoms aligned
+    drawing = Drawing(kit, name)
+    pins = {}
+    x = 0
+    for _instance, child, nets in connections:
+        x0, y0, x1, _y1 = child.drawing.bbox()
+        drawing.place(child.drawing, x - x0, -y0)
+        for port, (px, py) in child.drawing.port_tops.items():
+            pins.setdefault(nets[port], []).append((px + x - x0, py - y0))
+        x += x1 - x0 + GAP
+
+    # trunks above the blocks, OUT on top next to the capacitor
+    order = ["VSSA", "VDDA", "IBIAS", "INP", "INN", "TAIL", "D1", "X", "OUT"]
+    base = max(y for points in pins.values() for _x, y in points) + 1500
+    placed = trunks(drawing, pins, order, base)
+
+    # Miller capacitor above the trunks, right of every riser
+    rightmost = max(px for points in pins.values() for px, _y in points)
+    probe = Drawing(kit, "probe")
+    bottom, _top, _units = mim_array(probe, miller["columns"], miller["rows"], miller["unit_w"], miller["unit_l"], 0, 0)
+    width = bottom[2] - bottom[0]
+    cap_x0 = rightmost + 3000 - width
+    cap_y0 = placed["OUT"][0] + 2500
+    bottom, top, units = mim_array(drawing, miller["columns"], miller["rows"], miller["unit_w"], miller["unit_l"], cap_x0, cap_y0)
+
+    # top plate down to the OUT trunk in met4, bottom plate down to the X trunk in met3
+    out_y, out_x0, out_x1 = placed["OUT"]
+    strap = units[0][0] + 1000
+    drawing.rect("met4", (strap - 500, out_y - TRUNK // 2, strap + 500, units[0][3]))
+    drawing.rect("met4", (min(out_x0, strap - 500), out_y - TRUNK // 2, max(out_x1, strap + 500), out_y + TRUNK // 2))
+    x_y, x_x0, x_x1 = placed["X"]
+    riser = bottom[2] - 1000
+    drawing.rect("met3", (riser - 500, x_y - 190, riser + 500, bottom[1] + 100))
+    drawing.rect("via3", (riser - 100, x_y - 100, riser + 100, x_y + 100))
+    drawing.rect("met4", (min(x_x0, riser - 300), x_y - TRUNK // 2, max(x_x1, riser + 300), x_y + TRUNK // 2))
+
+    # outer p-tap ring tied to VSSA, one hvi over the cell
+    inner = drawing.bbox()
+    inner = (inner[0] - CLEARANCE, inner[1] - CLEARANCE, inner[2] + CLEARANCE, inner[3] + CLEARANCE)
+    outer = guard_ring(drawing, "p", inner)
+    vssa_y, vssa_x0, vssa_x1 = placed["VSSA"]
+    ring_x = inner[0] - RING // 2
+    drawing.rect("met4", (ring_x - 200, vssa_y - TRUNK // 2, vssa_x1, vssa_y + TRUNK // 2))
+    via_stack(drawing, ring_x, vssa_y, "met1", "met4")
+    enclose = kit.RULES["hvi_enclose"]
+    drawing.rect("hvi", (outer[0] - enclose, outer[1] - enclose, outer[2] + enclose, outer[3] + enclose))
+
+    # port pins on the trunks
+    for port in PORTS:
+        y, x0, _x1 = placed[port]
+        drawing.pin("met4", (x0, y - TRUNK // 2, x0 + 1000, y + TRUNK // 2), port)
+
+    cell.drawing = drawing
+    drawing.outline = outer
+    cell.notes += [note for _i, child, _n in connections for note in child.notes]
+    cell.notes.append(f"{name}: Miller capacitor of {miller['columns'] * miller['rows']} MIM units "
+                      f"{miller['unit_w']} x {miller['unit_l']} um on one bottom plate, top plates joined in met4")
+    return cell

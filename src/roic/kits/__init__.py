@@ -1,0 +1,19 @@
+"""Process kits"""
+
+import importlib
+
+KNOWN = ("sky130A", "ihp-sg13g2")
+BUILT = {"sky130A": "roic.kits.sky130"}
+
+
+class KitError(ValueError):
+    pass
+
+
+def load(name):
+    """Return the kit module for a kit name, or raise KitError with a one-line reason."""
+    if name not in KNOWN:
+        raise KitError(f"unknown kit '{name}', expected one of {', '.join(KNOWN)}")
+    if name not in BUILT:
+        raise KitError(f"kit '{name}' is not built yet")
+    return importlib.import_module(BUILT[name])

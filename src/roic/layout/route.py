@@ -1,0 +1,34 @@
+"""Block-level routing: met3 risers and met4 trunks"""
+
+from .mos import BUS, via_stack
+
+TRUNK = 400
+TRUNK_PITCH = 1000
+
+
+def trunks(drawing, pins, order, base):
+    """Join pins in met4, one horizontal trunk a net.
+
+    pins maps a net to (x, y) points where a vertical met3 bus ends; each bus is raised to its trunk.
+    order lists the nets from the lowest trunk up. Returns {net: (y, x0, x1)}."""
+    placed = {}
+    for position, net in enumerate(order):
+        y = base + position * TRUNK_PITCH
+        xs = [x for x, _y in pins.get(net, [])]
+        for x, top in pins.get(net, []):
+            drawing.rect("met3", (x - BUS // 2, top - 300, x + BUS // 2, y + 190))
+            half = 100
+            drawing.rect("via3", (x - half, y - half, x + half, y + half))
+        if not xs:
+            continue
+        x0, x1 = min(xs) - 400, max(xs) + 400
+        if x1 - x0 < 2000:
+            x1 = x0 + 2000
+        drawing.rect("met4", (x0, y - TRUNK // 2, x1, y + TRUNK // 2))
+        placed[net] = (y, x0, x1)
+    return placed
+
+
+def tie_down(drawing, x, y, top="met4"):
+    """Stack from met1 up to a trunk at (x, y)."""
+    via_stack(drawing, x, y, "met1", top)

@@ -1,0 +1,3 @@
+# Refusal case: the file is a list, not a mapping
+- vdd
+- vcom

@@ -1,0 +1,22 @@
+# Refusal case: a misspelt key in the operating point
+
+# Table I operating point of the dual-integration CDS readout
+operating_point:
+  vdd: 3.3
+  vcom: 1.65
+  vcm: 1.65
+  ibias_ua: 1.0
+  t_int_us: 8.0
+  c_int_pf: 3.0
+  hold_pf: 2.0
+  bolometer_kohm: 150.0
+  radiated_kohm: 145.0
+
+# Two-stage Miller amplifier; units are two-finger devices
+amp:
+  sky130A:
+    bias_mirror: {finger_w: 1.0, l: 4.0, units: [2, 4, 10]}
+    input_pair: {finger_w: 2.0, l: 1.0, units: 2}
+    load_mirror: {finger_w: 1.0, l: 4.0, units: [2, 2]}
+    output_stage: {finger_w: 1.0, l: 4.0, units: 10}
+    miller: {unit_w: 10.0, unit_l: 10.0, columns: 2, rows: 2}
