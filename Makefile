@@ -23,7 +23,7 @@ build: $(VENV)/.installed
 	$(BIN)/python -m roic build --kit $(KIT) --spec $(SPEC) --split $(N) --out $(OUT)
 
 test: $(VENV)/.installed
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -v
 
 signoff: build
 	signoff run signoff/column_sky130.toml

@@ -19,6 +19,7 @@ REFUSALS = [
     ("wrong type", ["--kit", "sky130A", "--spec", CASES / "wrong_type.yaml", "--split", "2"], "amp.sky130A.input_pair.finger_w must be a number"),
     ("out of range", ["--kit", "sky130A", "--spec", CASES / "out_of_range.yaml", "--split", "2"], "amp.sky130A.input_pair.l = 0.2 is out of range"),
     ("odd unit count", ["--kit", "sky130A", "--spec", CASES / "odd_units.yaml", "--split", "2"], "amp.sky130A.input_pair.units = 3 must be even"),
+    ("rows that the units cannot fill", ["--kit", "sky130A", "--spec", CASES / "rows_mismatch.yaml", "--split", "2"], "16 units cannot fill 6 rows"),
     ("unknown key", ["--kit", "sky130A", "--spec", CASES / "unknown_key.yaml", "--split", "2"], "unknown key operating_point.vcm"),
     ("missing argument", ["--kit", "sky130A", "--spec", SPEC], "--split"),
 ]

@@ -11,11 +11,12 @@ operating_point:
   bolometer_kohm: 150.0
   radiated_kohm: 145.0
 
-# Two-stage Miller amplifier; units are two-finger devices
+# Two-stage Miller amplifier. A unit is a two-finger device, finger_w and l are in um,
+# and units fill the given number of rows in a common-centroid array.
 amp:
   sky130A:
-    bias_mirror: {finger_w: 1.0, l: 4.0, units: [2, 4, 10]}
-    input_pair: {finger_w: 2.0, l: 1.0, units: 3}
-    load_mirror: {finger_w: 1.0, l: 4.0, units: [2, 2]}
-    output_stage: {finger_w: 1.0, l: 4.0, units: 10}
-    miller: {unit_w: 10.0, unit_l: 10.0, columns: 2, rows: 2}
+    bias_mirror: {finger_w: 2.0, l: 5.0, rows: 4, units: [2, 4, 10]}
+    input_pair: {finger_w: 0.55, l: 4.5, rows: 2, units: 3}
+    load_mirror: {finger_w: 4.0, l: 1.05, rows: 2, units: [2, 2]}
+    output_stage: {finger_w: 4.0, l: 1.05, rows: 2, units: 10}
+    miller: {unit_w: 10.75, unit_l: 10.75, columns: 2, rows: 2}

@@ -7,16 +7,16 @@ from ..layout.mos import Array
 RAILS = {"nmos": ("VSSA", "p"), "pmos": ("VDDA", "n")}
 
 
-def centroid_rows(counts, rows=2):
+def centroid_rows(counts, rows=2, name="array"):
     """Rows of units whose upper half is the lower half turned by 180 degrees, so every device has the array's centroid.
 
     counts maps each device to its unit count, which must be even; rows is even and divides the total."""
     odd = [name for name, count in counts.items() if count % 2 or count <= 0]
     if odd:
-        raise LayoutError(f"unit counts must be even and positive for a common centroid: {', '.join(odd)}")
+        raise LayoutError(f"{name}: unit counts must be even and positive for a common centroid: {', '.join(odd)}")
     total = sum(counts.values())
     if rows % 2 or rows < 2 or total % rows:
-        raise LayoutError(f"{total} units cannot fill {rows} rows with a common centroid")
+        raise LayoutError(f"{name}: {total} units cannot fill {rows} rows with a common centroid")
     pairs = {name: count // 2 for name, count in counts.items()}
     half = total // 2
 
@@ -37,7 +37,7 @@ def common_centroid(kit, name, kind, size, devices, source):
     """One MOS array cell: devices is a list of (device, units, drain, gate); all share source."""
     rail, ring = RAILS[kind]
     w, l = size["finger_w"], size["l"]
-    rows = centroid_rows({device: units for device, units, _drain, _gate in devices}, size.get("rows", 2))
+    rows = centroid_rows({device: units for device, units, _drain, _gate in devices}, size.get("rows", 2), name)
     drawing = Drawing(kit, name)
     array = Array(drawing, kind, w, l, rows,
                   gates={device: gate for device, _units, _drain, gate in devices},
