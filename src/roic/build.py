@@ -31,9 +31,11 @@ def build(kit, spec, split, folder):
 
     # report what was drawn and how
     lines = [f"roic build report: kit {kit.NAME}, N = {split}", ""]
-    lines.append("Placement and routing use laygo2 templates and grids; shapes are exported through klayout.db.")
-    lines.append("Guard rings, MIM arrays, block-level trunks and via stacks are drawn as plain boxes in the laygo2")
-    lines.append("database, because they follow no placement grid.")
+    lines.append("MOS units and end dummies are laygo2 templates placed on laygo2 placement grids, and the met2 tracks")
+    lines.append("and their vias follow laygo2 routing grids. Guard rings, tap strips, MIM arrays, the met1 stubs from")
+    lines.append("the contacts to the tracks, the block-level trunks and the via stacks follow no grid and are drawn")
+    lines.append("as plain rectangles in the laygo2 database. No structure needed klayout.db drawing; the whole")
+    lines.append("database is exported to GDS through klayout.db.")
     lines.append("")
     for name, cell in built.items():
         lines.append(f"{name}:")

@@ -3,7 +3,6 @@
 from ..cell import Cell, Device
 from ..layout.draw import Drawing
 from ..layout.mim import mim_array
-from ..layout.mos import CLEARANCE, RING, guard_ring, via_stack
 from ..layout.route import TRUNK, trunks
 from .primitives import common_centroid, current_mirror, diff_pair
 
@@ -71,12 +70,12 @@ def amp(kit, name, size, parts=None):
 
     # outer p-tap ring tied to VSSA, one hvi over the cell
     inner = drawing.bbox()
-    inner = (inner[0] - CLEARANCE, inner[1] - CLEARANCE, inner[2] + CLEARANCE, inner[3] + CLEARANCE)
-    outer = guard_ring(drawing, "p", inner)
+    inner = (inner[0] - kit.CLEARANCE, inner[1] - kit.CLEARANCE, inner[2] + kit.CLEARANCE, inner[3] + kit.CLEARANCE)
+    outer = kit.guard_ring(drawing, "p", inner)
     vssa_y, vssa_x0, vssa_x1 = placed["VSSA"]
-    ring_x = inner[0] - RING // 2
+    ring_x = inner[0] - kit.RING // 2
     drawing.rect("met4", (ring_x - 200, vssa_y - TRUNK // 2, vssa_x1, vssa_y + TRUNK // 2))
-    via_stack(drawing, ring_x, vssa_y, "met1", "met4")
+    kit.via_stack(drawing, ring_x, vssa_y, "met1", "met4")
     enclose = kit.RULES["hvi_enclose"]
     drawing.rect("hvi", (outer[0] - enclose, outer[1] - enclose, outer[2] + enclose, outer[3] + enclose))
 

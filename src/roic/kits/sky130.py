@@ -44,80 +44,206 @@ MODELS = {
 METALS = ["li", "met1", "met2", "met3", "met4"]
 CUTS = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
 
-# Design rules in nm, with a grid step of margin where the generators sit on a minimum
+# Design rules in nm that the generators use
 RULES = {
     "min_l": 500,
     "min_w": 420,
-    "diff_width": 290,
-    "diff_space": 300,
     "diff_to_ptap": 370,
-    "diff_to_ntap": 270,
-    "ntap_to_ptap": 760,
-    "ndiff_to_nwell": 340,
-    "ptap_to_nwell": 130,
-    "nwell_enclose_pdiff": 330,
     "nwell_enclose_ntap": 330,
-    "nwell_space": 2000,
     "implant_enclose": 125,
     "hvi_enclose": 300,
-    "poly_width": 150,
     "poly_space": 210,
     "poly_endcap": 130,
-    "poly_to_diff": 75,
     "sd_overhang": 250,
     "contact": 170,
     "contact_space": 170,
     "contact_to_gate": 55,
-    "diff_enclose_contact": 40,
     "diff_enclose_contact_end": 60,
     "tap_enclose_contact": 120,
-    "poly_enclose_contact": 50,
-    "poly_enclose_contact_end": 80,
-    "poly_contact_to_diff": 240,
-    "li_width": 170,
-    "li_space": 170,
     "li_enclose_contact_end": 80,
-    "li_area": 56100,
     "mcon": 170,
     "mcon_space": 190,
-    "met1_enclose_mcon": 30,
     "met1_enclose_mcon_end": 60,
-    "met1_width": 140,
     "met1_space": 140,
-    "met1_area": 83000,
     "via1": 150,
-    "via1_space": 170,
     "met1_enclose_via1": 55,
-    "met1_enclose_via1_end": 85,
-    "met2_enclose_via1": 55,
-    "met2_enclose_via1_end": 85,
-    "met2_width": 140,
     "met2_space": 140,
-    "met2_area": 67600,
     "via2": 200,
-    "via2_space": 200,
     "met2_enclose_via2": 40,
-    "met2_enclose_via2_end": 85,
     "met3_enclose_via2": 65,
-    "met3_width": 300,
     "met3_space": 300,
-    "met3_area": 240000,
     "via3": 200,
-    "via3_space": 200,
-    "met3_enclose_via3": 60,
-    "met3_enclose_via3_end": 90,
-    "met4_enclose_via3": 65,
-    "met4_width": 300,
-    "met4_space": 300,
-    "met4_area": 240000,
     "capm_width": 1000,
-    "capm_space": 840,
     "met3_enclose_capm": 140,
     "capm_enclose_via3": 140,
-    "capm_to_met3": 1340,
-    "bottom_plate_space": 1200,
 }
 
-# MIM density in fF/um2 and edge term in fF/um, for sizing units only
-MIM_AREA_FF = 2.0
-MIM_EDGE_FF = 0.19
+
+# Template and routing pitches in nm; SD is the diffusion between gates, with a contact column in the middle
+SD = 400
+TRACK = 280
+TRACK_PITCH = 420
+STRIP = 290
+BUS = 330
+BUS_PITCH = 800
+RING = 410
+CLEARANCE = 700
+TAP_GAP = 1400
+
+# met1 ends of the gate contacts, above the diffusion top and below its bottom
+GATE_UP = 470
+GATE_DOWN = -370
+
+
+def _pitch_problems():
+    """Rules that the pitches above must meet, as (rule, needed, drawn) where drawn falls short."""
+    rules = RULES
+    checks = [
+        ("contact_to_gate", rules["contact"] + 2 * rules["contact_to_gate"], SD),
+        ("poly_space", rules["poly_space"], SD),
+        ("sd_overhang", rules["sd_overhang"], SD),
+        ("met1_space", STRIP + rules["met1_space"], SD + rules["min_l"]),
+        ("met1_enclose_via1", rules["via1"] + 2 * rules["met1_enclose_via1"], STRIP),
+        ("met2_enclose_via2", rules["via2"] + 2 * rules["met2_enclose_via2"], TRACK),
+        ("met2_space", TRACK + rules["met2_space"], TRACK_PITCH),
+        ("met3_enclose_via2", rules["via2"] + 2 * rules["met3_enclose_via2"], BUS),
+        ("met3_space", 500 // 2 + BUS // 2 + rules["met3_space"], BUS_PITCH),
+        ("tap_enclose_contact", rules["contact"] + 2 * rules["tap_enclose_contact"], RING),
+        ("diff_to_ptap", rules["diff_to_ptap"] + rules["implant_enclose"], CLEARANCE),
+    ]
+    return [(rule, needed, drawn) for rule, needed, drawn in checks if drawn < needed]
+
+
+if _pitch_problems():
+    raise ImportError(f"sky130 pitches break kit rules: {_pitch_problems()}")
+
+
+# Device templates, in nm, drawn about the first source contact and the diffusion bottom
+
+
+def _column(x, w):
+    """Licons, li and mcons of one S/D contact column on a finger of width w, and its met1 over the mcons."""
+    contact = RULES["contact"]
+    low, high = RULES["diff_enclose_contact_end"], w - RULES["diff_enclose_contact_end"]
+    count = max(1, (high - low - contact) // (contact + RULES["contact_space"]) + 1)
+    pitch = contact + RULES["contact_space"]
+    start = (w - (count - 1) * pitch - contact) // 2
+    boxes = []
+
+    # contacts and li
+    for index in range(count):
+        y = start + index * pitch
+        boxes.append(("licon", (x - 85, y, x + 85, y + contact)))
+    bottom, top = start, start + (count - 1) * pitch + contact
+    boxes.append(("li", (x - 85, bottom - RULES["li_enclose_contact_end"], x + 85, top + RULES["li_enclose_contact_end"])))
+
+    # mcons inside the contact span, so the met1 stays clear of the gate contact
+    mcon = RULES["mcon"]
+    mpitch = mcon + RULES["mcon_space"]
+    mcount = max(1, (top - bottom - mcon) // mpitch + 1)
+    mstart = bottom + (top - bottom - (mcount - 1) * mpitch - mcon) // 2
+    for index in range(mcount):
+        y = mstart + index * mpitch
+        boxes.append(("mcon", (x - 85, y, x + 85, y + mcon)))
+    end = RULES["met1_enclose_mcon_end"]
+    boxes.append(("met1", (x - STRIP // 2, mstart - end, x + STRIP // 2, mstart + (mcount - 1) * mpitch + mcon + end)))
+    return boxes
+
+
+def _gate_contact(x, y):
+    """Poly contact stack centred at x with its licon bottom at y."""
+    return [
+        ("npc", (x - 185, y - 100, x + 185, y + 270)),
+        ("licon", (x - 85, y, x + 85, y + 170)),
+        ("li", (x - 175, y, x + 175, y + 170)),
+        ("mcon", (x - 85, y, x + 85, y + 170)),
+        ("met1", (x - STRIP // 2, y - 60, x + STRIP // 2, y + 230)),
+    ]
+
+
+def mos_unit(w, l):
+    """Two fingers sharing a drain, sources at x = 0 and x = pitch, gates joined by a strap with a contact on top."""
+    pitch = 2 * l + 2 * SD
+    drain = SD + l
+    boxes = [("diff", (-SD // 2, 0, pitch + SD // 2, w))]
+    for left in (SD // 2, SD + l + SD // 2):
+        boxes.append(("poly", (left, -RULES["poly_endcap"], left + l, w + 160)))
+    boxes.append(("poly", (SD // 2, w + 160, SD + l + SD // 2 + l, w + 490)))
+    boxes += _gate_contact(drain, w + 240)
+    for x in (0, drain, pitch):
+        boxes += _column(x, w)
+    return boxes
+
+
+def mos_end(w, l):
+    """A dummy finger past the last source, with its gate contact below the diffusion."""
+    centre = SD // 2 + l // 2
+    outer = SD + l
+    boxes = [("diff", (-SD // 2, 0, outer + SD // 2, w))]
+    boxes.append(("poly", (SD // 2, -490, SD // 2 + l, w + RULES["poly_endcap"])))
+    boxes += _gate_contact(centre, -410)
+    for x in (0, outer):
+        boxes += _column(x, w)
+    return boxes
+
+
+def via_stack(drawing, x, y, bottom, top):
+    """Cuts and landing pads from metal bottom up to metal top, centred at (x, y)."""
+    sizes = {"mcon": 170, "via1": 150, "via2": 200, "via3": 200}
+    pads = {"li": 330, "met1": 320, "met2": 370, "met3": 500, "met4": 500}
+    for layer in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+        half = pads[layer] // 2
+        drawing.rect(layer, (x - half, y - half, x + half, y + half))
+    for layer in METALS[METALS.index(bottom):METALS.index(top)]:
+        cut = CUTS[layer]
+        half = sizes[cut] // 2
+        drawing.rect(cut, (x - half, y - half, x + half, y + half))
+
+
+def _contacts(drawing, horizontal, fixed, start, stop):
+    """Licons and mcons along the centre line of a tap of width RING."""
+    for cut, size, space in (("licon", 170, 170), ("mcon", 170, 190)):
+        count = (stop - start - size) // (size + space) + 1
+        begin = start + (stop - start - (count - 1) * (size + space) - size) // 2
+        begin -= begin % GRID
+        for index in range(count):
+            low = begin + index * (size + space)
+            box = (low, fixed - size // 2, low + size, fixed + size // 2) if horizontal else \
+                (fixed - size // 2, low, fixed + size // 2, low + size)
+            drawing.rect(cut, box)
+
+
+def tap_strip(drawing, kind, x0, x1, y):
+    """A tap strip across a ring's inside, centred on y, joining the ring at both ends."""
+    enclose = RULES["implant_enclose"]
+    box = (x0, y - RING // 2, x1, y + RING // 2)
+    for layer in ("tap", "li", "met1"):
+        drawing.rect(layer, box)
+    _contacts(drawing, True, y, x0 + 300, x1 - 300)
+    drawing.rect("psdm" if kind == "p" else "nsdm", (x0, box[1] - enclose, x1, box[3] + enclose))
+
+
+def guard_ring(drawing, kind, inner):
+    """Closed tap ring of width RING around the inner box: p-tap in psdm, or n-tap in nsdm inside an n-well."""
+    x0, y0, x1, y1 = inner
+    outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+    sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
+             (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
+    for side in sides:
+        for layer in ("tap", "li", "met1"):
+            drawing.rect(layer, side)
+
+    # contacts along each side, clear of the corners
+    for horizontal, fixed, start, stop in ((True, y0 - RING // 2, x0, x1), (True, y1 + RING // 2, x0, x1),
+                                           (False, x0 - RING // 2, y0, y1), (False, x1 + RING // 2, y0, y1)):
+        _contacts(drawing, horizontal, fixed, start, stop)
+
+    # implant and well
+    enclose = RULES["implant_enclose"]
+    implant = "psdm" if kind == "p" else "nsdm"
+    for side in sides:
+        drawing.rect(implant, (side[0] - enclose, side[1] - enclose, side[2] + enclose, side[3] + enclose))
+    if kind == "n":
+        well = RULES["nwell_enclose_ntap"]
+        drawing.rect("nwell", (outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well))
+    return outer

@@ -4,7 +4,7 @@ import numpy as np
 import klayout.db as kdb
 import laygo2.util.transform as transform
 from laygo2.object.database import Design
-from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, RoutingGrid
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Instance, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
@@ -167,12 +167,17 @@ def _outline(boxes):
     return (array[:, 0].min(), array[:, 1].min(), array[:, 2].max(), array[:, 3].max())
 
 
-def place_template(drawing, template, params, x, y, name=None, orientation="R0"):
-    """Generate a template instance and place it in the drawing at (x, y)."""
+def place_template(drawing, template, params, grid, mn, name=None, orientation="R0"):
+    """Generate a template instance and place it on a laygo2 placement grid at index mn."""
     instance = template.generate(name=name, params=params, transform=orientation)
-    instance.xy = np.array([int(x), int(y)])
-    drawing.design.append(instance)
-    return instance
+    return drawing.design.place(instance, grid, mn)
+
+
+def placement_grid(name, xs, ys):
+    """A laygo2 PlacementGrid over explicit positions."""
+    xs, ys = sorted(set(int(x) for x in xs)), sorted(set(int(y) for y in ys))
+    return PlacementGrid(name=name, vgrid=OneDimGrid(name=name + "_x", scope=[0, max(xs) + 1], elements=xs),
+                         hgrid=OneDimGrid(name=name + "_y", scope=[0, max(ys) + 1], elements=ys))
 
 
 def routing_grid(name, xs, ys, vertical, horizontal, vwidth, hwidth, vextension, hextension, via):

@@ -1,7 +1,5 @@
 """Block-level routing: met3 risers and met4 trunks"""
 
-from .mos import BUS, via_stack
-
 TRUNK = 400
 TRUNK_PITCH = 1000
 
@@ -16,7 +14,7 @@ def trunks(drawing, pins, order, base):
         y = base + position * TRUNK_PITCH
         xs = [x for x, _y in pins.get(net, [])]
         for x, top in pins.get(net, []):
-            drawing.rect("met3", (x - BUS // 2, top - 300, x + BUS // 2, y + 190))
+            drawing.rect("met3", (x - drawing.kit.BUS // 2, top - 300, x + drawing.kit.BUS // 2, y + 190))
             half = 100
             drawing.rect("via3", (x - half, y - half, x + half, y + half))
         if not xs:
@@ -27,8 +25,3 @@ def trunks(drawing, pins, order, base):
         drawing.rect("met4", (x0, y - TRUNK // 2, x1, y + TRUNK // 2))
         placed[net] = (y, x0, x1)
     return placed
-
-
-def tie_down(drawing, x, y, top="met4"):
-    """Stack from met1 up to a trunk at (x, y)."""
-    via_stack(drawing, x, y, "met1", top)
