@@ -2,7 +2,7 @@
 
 from ..cell import Cell, Device
 from ..layout.draw import Drawing
-from ..layout.mim import mim_array
+from ..layout.mim import footprint, mim_array
 from ..layout.route import TRUNK, trunks
 from .primitives import common_centroid, current_mirror, diff_pair
 
@@ -50,9 +50,7 @@ def amp(kit, name, size, parts=None):
 
     # Miller capacitor above the trunks, right of every riser
     rightmost = max(px for points in pins.values() for px, _y in points)
-    probe = Drawing(kit, "probe")
-    bottom, _top, _units = mim_array(probe, miller["columns"], miller["rows"], miller["unit_w"], miller["unit_l"], 0, 0)
-    width = bottom[2] - bottom[0]
+    width, _height = footprint(kit, miller["columns"], miller["rows"], miller["unit_w"], miller["unit_l"])
     cap_x0 = rightmost + 3000 - width
     cap_y0 = placed["OUT"][0] + 2500
     bottom, top, units = mim_array(drawing, miller["columns"], miller["rows"], miller["unit_w"], miller["unit_l"], cap_x0, cap_y0)

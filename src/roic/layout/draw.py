@@ -13,8 +13,9 @@ class LayoutError(ValueError):
     pass
 
 
-def snap(value, grid):
-    return int(grid * round(value / grid))
+def nm(value_um):
+    """A length in um as whole nm."""
+    return int(round(value_um * 1000))
 
 
 class Drawing:

@@ -1,21 +1,24 @@
 """MIM capacitor arrays"""
 
-from .draw import LayoutError
+from .draw import LayoutError, nm
 
 GAP = 1000
 VIA_PITCH = 800
 
 
-def _nm(value_um):
-    return int(round(value_um * 1000))
+def footprint(kit, columns, rows, width, length):
+    """Width and height in nm of the bottom plate of a mim_array."""
+    enclose = kit.RULES["met3_enclose_capm"] + 360
+    return (2 * enclose + columns * nm(width) + (columns - 1) * GAP,
+            2 * enclose + rows * nm(length) + (rows - 1) * GAP)
 
 
 def mim_array(drawing, columns, rows, width, length, x0, y0):
-    """A rows x columns array of MIM units on one bottom plate, top plates joined in met4.
+    """A rows x columns array of MIM units on one met3 bottom plate under one met4 top plate.
 
-    Returns the bottom-plate and top-plate boxes."""
+    Returns the bottom-plate box, the top-plate box and the unit boxes."""
     kit, rules = drawing.kit, drawing.kit.RULES
-    w, l = _nm(width), _nm(length)
+    w, l = nm(width), nm(length)
     if min(w, l) < rules["capm_width"]:
         raise LayoutError(f"{drawing.name}: MIM unit {width} x {length} um is under the kit's minimum width")
     if w % kit.GRID or l % kit.GRID:
@@ -27,9 +30,8 @@ def mim_array(drawing, columns, rows, width, length, x0, y0):
             x = x0 + enclose + column * (w + GAP)
             y = y0 + enclose + row * (l + GAP)
             units.append((x, y, x + w, y + l))
-    right = x0 + 2 * enclose + columns * w + (columns - 1) * GAP
-    top = y0 + 2 * enclose + rows * l + (rows - 1) * GAP
-    bottom_plate = (x0, y0, right, top)
+    size = footprint(kit, columns, rows, width, length)
+    bottom_plate = (x0, y0, x0 + size[0], y0 + size[1])
     drawing.rect("met3", bottom_plate)
 
     # top plates with a via3 grid inside each

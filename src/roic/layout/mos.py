@@ -1,10 +1,6 @@
 """Common-centroid MOS arrays"""
 
-from .draw import LayoutError, place_template, placement_grid, routing_grid, shapes_template
-
-def _nm(value_um):
-    return int(round(value_um * 1000))
-
+from .draw import LayoutError, nm, place_template, placement_grid, routing_grid, shapes_template
 
 class Array:
     """Rows of two-finger units with end dummies, dummy rows above and below, channels of met2 tracks
@@ -14,7 +10,7 @@ class Array:
         kit = drawing.kit
         self.drawing, self.kit, self.rules = drawing, kit, kit.RULES
         self.kind = kind
-        self.w, self.l = _nm(w), _nm(l)
+        self.w, self.l = nm(w), nm(l)
         if self.l < self.rules["min_l"] or self.w < self.rules["min_w"]:
             raise LayoutError(f"{drawing.name}: finger {w} x {l} um is under the kit's minimum")
         if self.w % kit.GRID or self.l % kit.GRID:
