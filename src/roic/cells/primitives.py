@@ -7,16 +7,16 @@ from ..layout.mos import Array
 RAILS = {"nmos": ("VSSA", "p"), "pmos": ("VDDA", "n")}
 
 
-def centroid_rows(counts, rows=2, name="array"):
+def centroid_rows(counts, rows=2, cell="array"):
     """Rows of units whose upper half is the lower half turned by 180 degrees, so every device has the array's centroid.
 
     counts maps each device to its unit count, which must be even; rows is even and divides the total."""
     odd = [name for name, count in counts.items() if count % 2 or count <= 0]
     if odd:
-        raise LayoutError(f"{name}: unit counts must be even and positive for a common centroid: {', '.join(odd)}")
+        raise LayoutError(f"{cell}: unit counts must be even and positive for a common centroid: {', '.join(odd)}")
     total = sum(counts.values())
     if rows % 2 or rows < 2 or total % rows:
-        raise LayoutError(f"{name}: {total} units cannot fill {rows} rows with a common centroid")
+        raise LayoutError(f"{cell}: {total} units cannot fill {rows} rows with a common centroid")
     pairs = {name: count // 2 for name, count in counts.items()}
     half = total // 2
 

@@ -90,6 +90,10 @@ RING = 410
 CLEARANCE = 700
 TAP_GAP = 1400
 
+# Cut sizes and landing pads of a via stack
+VIA_CUTS = {"mcon": 170, "via1": 150, "via2": 200, "via3": 200}
+VIA_PADS = {"li": 330, "met1": 320, "met2": 370, "met3": 500, "met4": 500}
+
 # met1 ends of the gate contacts, above the diffusion top and below its bottom
 GATE_UP = 470
 GATE_DOWN = -370
@@ -107,7 +111,7 @@ def _pitch_problems():
         ("met2_enclose_via2", rules["via2"] + 2 * rules["met2_enclose_via2"], TRACK),
         ("met2_space", TRACK + rules["met2_space"], TRACK_PITCH),
         ("met3_enclose_via2", rules["via2"] + 2 * rules["met3_enclose_via2"], BUS),
-        ("met3_space", 500 // 2 + BUS // 2 + rules["met3_space"], BUS_PITCH),
+        ("met3_space", VIA_PADS["met3"] // 2 + BUS // 2 + rules["met3_space"], BUS_PITCH),
         ("tap_enclose_contact", rules["contact"] + 2 * rules["tap_enclose_contact"], RING),
         ("diff_to_ptap", rules["diff_to_ptap"] + rules["implant_enclose"], CLEARANCE),
     ]
@@ -189,14 +193,12 @@ def mos_end(w, l):
 
 def via_stack(drawing, x, y, bottom, top):
     """Cuts and landing pads from metal bottom up to metal top, centred at (x, y)."""
-    sizes = {"mcon": 170, "via1": 150, "via2": 200, "via3": 200}
-    pads = {"li": 330, "met1": 320, "met2": 370, "met3": 500, "met4": 500}
     for layer in METALS[METALS.index(bottom):METALS.index(top) + 1]:
-        half = pads[layer] // 2
+        half = VIA_PADS[layer] // 2
         drawing.rect(layer, (x - half, y - half, x + half, y + half))
     for layer in METALS[METALS.index(bottom):METALS.index(top)]:
         cut = CUTS[layer]
-        half = sizes[cut] // 2
+        half = VIA_CUTS[cut] // 2
         drawing.rect(cut, (x - half, y - half, x + half, y + half))
 
 

@@ -6,9 +6,14 @@ GAP = 1000
 VIA_PITCH = 800
 
 
+def _edge(kit):
+    """Bottom plate beyond the outer units: the kit's enclosure of capm and a margin."""
+    return kit.RULES["met3_enclose_capm"] + 360
+
+
 def footprint(kit, columns, rows, width, length):
     """Width and height in nm of the bottom plate of a mim_array."""
-    enclose = kit.RULES["met3_enclose_capm"] + 360
+    enclose = _edge(kit)
     return (2 * enclose + columns * nm(width) + (columns - 1) * GAP,
             2 * enclose + rows * nm(length) + (rows - 1) * GAP)
 
@@ -23,7 +28,7 @@ def mim_array(drawing, columns, rows, width, length, x0, y0):
         raise LayoutError(f"{drawing.name}: MIM unit {width} x {length} um is under the kit's minimum width")
     if w % kit.GRID or l % kit.GRID:
         raise LayoutError(f"{drawing.name}: MIM unit {width} x {length} um is off the {kit.GRID} nm grid")
-    enclose = rules["met3_enclose_capm"] + 360
+    enclose = _edge(kit)
     units = []
     for row in range(rows):
         for column in range(columns):

@@ -2,6 +2,7 @@
 
 from .draw import LayoutError, nm, place_template, placement_grid, routing_grid, shapes_template
 
+
 class Array:
     """Rows of two-finger units with end dummies, dummy rows above and below, channels of met2 tracks
     between rows, and one met3 bus for each net at the right."""
@@ -101,7 +102,6 @@ class Array:
         bus_x = {net: x_right + 1200 + position * kit.BUS_PITCH for position, net in enumerate(nets)}
         self._route(terminals, tracks, bus_x)
         self.bus_x = bus_x
-        self.nets = nets
         return self
 
     def _route(self, terminals, tracks, bus_x):
