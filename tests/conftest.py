@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SPEC = ROOT / "specs" / "column.yaml"
+KITS = ("sky130A", "ihp-sg13g2")
 
 
 def run_roic(*args, cwd=None, env=None):
@@ -18,10 +19,22 @@ def run_roic(*args, cwd=None, env=None):
 
 
 @pytest.fixture(scope="session")
-def default_build(tmp_path_factory):
-    """One build of the default column, shared by the tests that only read it."""
-    out = tmp_path_factory.mktemp("default") / "build"
-    print(f"building the default column into {out}")
-    result = run_roic("build", "--kit", "sky130A", "--spec", SPEC, "--split", 2, "--out", out)
-    assert result.returncode == 0, result.stderr
-    return out / "sky130A" / "n2"
+def builds(tmp_path_factory):
+    """Builds of the default column at N = 2, one for each kit, made once and shared by the tests that only read them."""
+    made = {}
+
+    def build(kit):
+        if kit not in made:
+            out = tmp_path_factory.mktemp(f"default-{kit}") / "build"
+            print(f"building the default column for {kit} into {out}")
+            result = run_roic("build", "--kit", kit, "--spec", SPEC, "--split", 2, "--out", out)
+            assert result.returncode == 0, result.stderr
+            made[kit] = out / kit / "n2"
+        return made[kit]
+
+    return build
+
+
+@pytest.fixture(scope="session")
+def default_build(builds):
+    return builds("sky130A")

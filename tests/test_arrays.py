@@ -7,7 +7,8 @@ from collections import defaultdict
 
 import pytest
 
-from conftest import CASES, ROOT, SPEC, run_roic
+from conftest import CASES, KITS, ROOT, SPEC, run_roic
+from roic import kits
 from roic.kits import sky130
 from roic.rules.arrays import CheckError, check, check_gds, unit_labels
 
@@ -23,18 +24,20 @@ def centroids(labels):
     return {name: (sum(x for x, _ in p) / len(p), sum(y for _, y in p) / len(p)) for name, p in points.items()}
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("cell", ["diff_pair", "current_mirror"])
-def test_centroids_equal_and_dummies_all_round(default_build, cell):
-    gds = default_build / "gds" / f"{cell}.gds"
+def test_centroids_equal_and_dummies_all_round(builds, kit, cell):
+    module = kits.load(kit)
+    gds = builds(kit) / "gds" / f"{cell}.gds"
     print(f"reading unit labels of {gds}")
-    labels = unit_labels(gds, LAYER)[cell]
+    labels = unit_labels(gds, module.UNIT_TEXT)[cell]
     found = centroids(labels)
     assert len(found) >= 2
     first = next(iter(found.values()))
     for name, centre in found.items():
         print(f"  {name}: centroid {centre}")
-        assert centre == pytest.approx(first, abs=GRID)
-    assert check_gds(gds, LAYER, GRID) == {cell: []}
+        assert centre == pytest.approx(first, abs=module.GRID)
+    assert check_gds(gds, module.UNIT_TEXT, module.GRID) == {cell: []}
 
 
 def test_missing_dummy_case_fails(tmp_path):

@@ -2,11 +2,10 @@
 
 import pytest
 
-from conftest import CASES, SPEC, run_roic
+from conftest import CASES, KITS, SPEC, run_roic
 
 REFUSALS = [
     ("unknown kit", ["--kit", "nokit", "--spec", SPEC, "--split", "2"], "unknown kit 'nokit'"),
-    ("kit not built", ["--kit", "ihp-sg13g2", "--spec", SPEC, "--split", "2"], "not built yet"),
     ("N = 3", ["--kit", "sky130A", "--spec", SPEC, "--split", "3"], "N = 3"),
     ("N = 16", ["--kit", "sky130A", "--spec", SPEC, "--split", "16"], "N = 16"),
     ("N = 0", ["--kit", "sky130A", "--spec", SPEC, "--split", "0"], "N = 0"),
@@ -21,6 +20,7 @@ REFUSALS = [
     ("odd unit count", ["--kit", "sky130A", "--spec", CASES / "odd_units.yaml", "--split", "2"], "amp.sky130A.input_pair.units = 3 must be even"),
     ("rows that the units cannot fill", ["--kit", "sky130A", "--spec", CASES / "rows_mismatch.yaml", "--split", "2"], "16 units cannot fill 6 rows"),
     ("unknown key", ["--kit", "sky130A", "--spec", CASES / "unknown_key.yaml", "--split", "2"], "unknown key operating_point.vcm"),
+    ("kit section missing", ["--kit", "ihp-sg13g2", "--spec", CASES / "sky130_only.yaml", "--split", "2"], "missing key amp.ihp-sg13g2"),
     ("missing argument", ["--kit", "sky130A", "--spec", SPEC], "--split"),
 ]
 
@@ -37,17 +37,21 @@ def test_refusal(tmp_path, case, args, message):
     assert not out.exists(), "a refused build wrote files"
 
 
-def test_default_build_writes_views(default_build):
-    print(f"reading {default_build}")
+@pytest.mark.parametrize("kit", KITS)
+def test_default_build_writes_views(builds, kit):
+    built = builds(kit)
+    print(f"reading {built}")
     for name in ("current_mirror", "diff_pair", "amp"):
-        assert (default_build / "gds" / f"{name}.gds").stat().st_size > 0
-        assert f".subckt {name} " in (default_build / "spice" / f"{name}.spice").read_text()
-    assert "laygo2" in (default_build / "report.txt").read_text()
+        assert (built / "gds" / f"{name}.gds").stat().st_size > 0
+        assert f".subckt {name} " in (built / "spice" / f"{name}.spice").read_text()
+    report = (built / "report.txt").read_text()
+    assert "laygo2" in report and f"kit {kit}," in report
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("split", [1, 4, 8])
-def test_every_split_builds(tmp_path, split):
-    print(f"building N = {split}")
-    result = run_roic("build", "--kit", "sky130A", "--spec", SPEC, "--split", split, "--out", tmp_path)
+def test_every_split_builds(tmp_path, kit, split):
+    print(f"building {kit} at N = {split}")
+    result = run_roic("build", "--kit", kit, "--spec", SPEC, "--split", split, "--out", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / "sky130A" / f"n{split}" / "gds" / "amp.gds").is_file()
+    assert (tmp_path / kit / f"n{split}" / "gds" / "amp.gds").is_file()

@@ -40,11 +40,7 @@ class Cell:
     def subcircuit(self, kit):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for device in self.devices:
-            model = kit.MODELS[device.kind]
-            if device.kind == "mim":
-                lines.append(f"X{device.name} {' '.join(device.nets)} {model} W={device.w:g} L={device.l:g} m={device.m}")
-            else:
-                lines.append(f"X{device.name} {' '.join(device.nets)} {model} W={device.w:g} L={device.l:g} nf=1 m={device.m}")
+            lines.append(f"X{device.name} {' '.join(device.nets)} {kit.MODELS[device.kind]} {kit.card(device)}")
         for name, child, nets in self.instances:
             lines.append(f"X{name} {' '.join(nets[port] for port in child.ports)} {child.name}")
         lines.append(".ends")

@@ -4,6 +4,7 @@ from ..cell import Cell, Device
 from ..layout.draw import Drawing
 from ..layout.mim import footprint, mim_array
 from ..layout.route import TRUNK, trunks
+from ..layout.shapes import guard_ring, thick_oxide, via_stack
 from .primitives import common_centroid, current_mirror, diff_pair
 
 PORTS = ["VDDA", "VSSA", "INP", "INN", "OUT", "IBIAS"]
@@ -55,32 +56,34 @@ def amp(kit, name, size, parts=None):
     cap_y0 = placed["OUT"][0] + 2500
     bottom, top, units = mim_array(drawing, miller["columns"], miller["rows"], miller["unit_w"], miller["unit_l"], cap_x0, cap_y0)
 
-    # top plate down to the OUT trunk in met4, bottom plate down to the X trunk in met3
+    # top plate down to the OUT trunk, bottom plate down to the X trunk
+    plates = kit.MIM
     out_y, out_x0, out_x1 = placed["OUT"]
     strap = units[0][0] + 1000
-    drawing.rect("met4", (strap - 500, out_y - TRUNK // 2, strap + 500, units[0][3]))
-    drawing.rect("met4", (min(out_x0, strap - 500), out_y - TRUNK // 2, max(out_x1, strap + 500), out_y + TRUNK // 2))
+    half = max(500, kit.VIA_PADS[plates["top"]] // 2)
+    drawing.rect(plates["top"], (strap - half, out_y - TRUNK // 2, strap + half, units[0][3]))
+    via_stack(drawing, strap, out_y, "m4", plates["top"])
+    drawing.rect("m4", (min(out_x0, strap - 500), out_y - TRUNK // 2, max(out_x1, strap + 500), out_y + TRUNK // 2))
     x_y, x_x0, x_x1 = placed["X"]
     riser = bottom[2] - 1000
-    drawing.rect("met3", (riser - 500, x_y - 190, riser + 500, bottom[1] + 100))
-    drawing.rect("via3", (riser - 100, x_y - 100, riser + 100, x_y + 100))
-    drawing.rect("met4", (min(x_x0, riser - 300), x_y - TRUNK // 2, max(x_x1, riser + 300), x_y + TRUNK // 2))
+    drawing.rect(plates["bottom"], (riser - 500, x_y - 190, riser + 500, bottom[1] + 100))
+    via_stack(drawing, riser, x_y, "m4", plates["bottom"])
+    drawing.rect("m4", (min(x_x0, riser - 300), x_y - TRUNK // 2, max(x_x1, riser + 300), x_y + TRUNK // 2))
 
-    # outer p-tap ring tied to VSSA, one hvi over the cell
+    # outer p-tap ring tied to VSSA, one thick-oxide marker over the cell
     inner = drawing.bbox()
     inner = (inner[0] - kit.CLEARANCE, inner[1] - kit.CLEARANCE, inner[2] + kit.CLEARANCE, inner[3] + kit.CLEARANCE)
-    outer = kit.guard_ring(drawing, "p", inner)
+    outer = guard_ring(drawing, "p", inner)
     vssa_y, vssa_x0, vssa_x1 = placed["VSSA"]
     ring_x = inner[0] - kit.RING // 2
-    drawing.rect("met4", (ring_x - 200, vssa_y - TRUNK // 2, vssa_x1, vssa_y + TRUNK // 2))
-    kit.via_stack(drawing, ring_x, vssa_y, "met1", "met4")
-    enclose = kit.RULES["hvi_enclose"]
-    drawing.rect("hvi", (outer[0] - enclose, outer[1] - enclose, outer[2] + enclose, outer[3] + enclose))
+    drawing.rect("m4", (ring_x - 200, vssa_y - TRUNK // 2, vssa_x1, vssa_y + TRUNK // 2))
+    via_stack(drawing, ring_x, vssa_y, "m1", "m4")
+    thick_oxide(drawing, outer)
 
     # port pins on the trunks
     for port in PORTS:
         y, x0, _x1 = placed[port]
-        drawing.pin("met4", (x0, y - TRUNK // 2, x0 + 1000, y + TRUNK // 2), port)
+        drawing.pin("m4", (x0, y - TRUNK // 2, x0 + 1000, y + TRUNK // 2), port)
 
     cell.drawing = drawing
     drawing.outline = outer

@@ -3,7 +3,7 @@
 import importlib
 
 KNOWN = ("sky130A", "ihp-sg13g2")
-BUILT = {"sky130A": "roic.kits.sky130"}
+BUILT = {"sky130A": "roic.kits.sky130", "ihp-sg13g2": "roic.kits.sg13g2"}
 
 
 class KitError(ValueError):

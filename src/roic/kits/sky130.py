@@ -18,18 +18,18 @@ LAYERS = {
     "licon": (66, 44),
     "li": (67, 20),
     "mcon": (67, 44),
-    "met1": (68, 20),
-    "via1": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
+    "m1": (68, 20),
+    "v1": (68, 44),
+    "m2": (69, 20),
+    "v2": (69, 44),
+    "m3": (70, 20),
+    "v3": (70, 44),
+    "m4": (71, 20),
     "capm": (89, 44),
     "boundary": (235, 4),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+PINS = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
 
 # Unit labels of arrays go on a layer that no deck reads.
 UNIT_TEXT = (236, 0)
@@ -41,8 +41,8 @@ MODELS = {
 }
 
 # Metal stack, bottom up, with the cut above each layer
-METALS = ["li", "met1", "met2", "met3", "met4"]
-CUTS = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
+METALS = ["li", "m1", "m2", "m3", "m4"]
+CUTS = {"li": "mcon", "m1": "v1", "m2": "v2", "m3": "v3"}
 
 # Design rules in nm that the generators use
 RULES = {
@@ -91,12 +91,41 @@ CLEARANCE = 700
 TAP_GAP = 1400
 
 # Cut sizes and landing pads of a via stack
-VIA_CUTS = {"mcon": 170, "via1": 150, "via2": 200, "via3": 200}
-VIA_PADS = {"li": 330, "met1": 320, "met2": 370, "met3": 500, "met4": 500}
+VIA_CUTS = {"mcon": 170, "v1": 150, "v2": 200, "v3": 200}
+VIA_PADS = {"li": 330, "m1": 320, "m2": 370, "m3": 500, "m4": 500}
 
 # met1 ends of the gate contacts, above the diffusion top and below its bottom
 GATE_UP = 470
 GATE_DOWN = -370
+
+# Taps: the layers of a tap ring or strip, its cuts as (cut, size, space), implants and well
+TAP_LAYERS = ("tap", "li", "m1")
+TAP_CUTS = (("licon", 170, 170), ("mcon", 170, 190))
+TAP_IMPLANT = {"p": "psdm", "n": "nsdm"}
+TAP_IMPLANT_ENCLOSE = 125
+WELL = "nwell"
+WELL_ENCLOSE = 330
+
+# Source and drain implant over a row of devices, and the thick-oxide marker over a cell
+ROW_IMPLANT = {"nmos": ("nsdm", 125), "pmos": ("psdm", 125)}
+THICK_OXIDE = ("hvi", 300)
+
+# Layers that bound the devices and wiring of an array, for the ring clearance
+ARRAY_LAYERS = ("diff", "poly", "li", "m1", "m2", "m3")
+
+# MIM unit: dielectric marker, plates, the cut from the top plate and their rules
+MIM = {
+    "layer": "capm",
+    "bottom": "m3",
+    "top": "m4",
+    "via": "v3",
+    "via_size": 200,
+    "via_pitch": 800,
+    "via_margin": 140,
+    "bottom_enclose": 140,
+    "top_inset": 0,
+    "min_width": 1000,
+}
 
 
 def _pitch_problems():
@@ -111,7 +140,7 @@ def _pitch_problems():
         ("met2_enclose_via2", rules["via2"] + 2 * rules["met2_enclose_via2"], TRACK),
         ("met2_space", TRACK + rules["met2_space"], TRACK_PITCH),
         ("met3_enclose_via2", rules["via2"] + 2 * rules["met3_enclose_via2"], BUS),
-        ("met3_space", VIA_PADS["met3"] // 2 + BUS // 2 + rules["met3_space"], BUS_PITCH),
+        ("met3_space", VIA_PADS["m3"] // 2 + BUS // 2 + rules["met3_space"], BUS_PITCH),
         ("tap_enclose_contact", rules["contact"] + 2 * rules["tap_enclose_contact"], RING),
         ("diff_to_ptap", rules["diff_to_ptap"] + rules["implant_enclose"], CLEARANCE),
     ]
@@ -150,7 +179,7 @@ def _column(x, w):
         y = mstart + index * mpitch
         boxes.append(("mcon", (x - 85, y, x + 85, y + mcon)))
     end = RULES["met1_enclose_mcon_end"]
-    boxes.append(("met1", (x - STRIP // 2, mstart - end, x + STRIP // 2, mstart + (mcount - 1) * mpitch + mcon + end)))
+    boxes.append(("m1", (x - STRIP // 2, mstart - end, x + STRIP // 2, mstart + (mcount - 1) * mpitch + mcon + end)))
     return boxes
 
 
@@ -161,7 +190,7 @@ def _gate_contact(x, y):
         ("licon", (x - 85, y, x + 85, y + 170)),
         ("li", (x - 175, y, x + 175, y + 170)),
         ("mcon", (x - 85, y, x + 85, y + 170)),
-        ("met1", (x - STRIP // 2, y - 60, x + STRIP // 2, y + 230)),
+        ("m1", (x - STRIP // 2, y - 60, x + STRIP // 2, y + 230)),
     ]
 
 
@@ -191,61 +220,8 @@ def mos_end(w, l):
     return boxes
 
 
-def via_stack(drawing, x, y, bottom, top):
-    """Cuts and landing pads from metal bottom up to metal top, centred at (x, y)."""
-    for layer in METALS[METALS.index(bottom):METALS.index(top) + 1]:
-        half = VIA_PADS[layer] // 2
-        drawing.rect(layer, (x - half, y - half, x + half, y + half))
-    for layer in METALS[METALS.index(bottom):METALS.index(top)]:
-        cut = CUTS[layer]
-        half = VIA_CUTS[cut] // 2
-        drawing.rect(cut, (x - half, y - half, x + half, y + half))
-
-
-def _contacts(drawing, horizontal, fixed, start, stop):
-    """Licons and mcons along the centre line of a tap of width RING."""
-    for cut, size, space in (("licon", 170, 170), ("mcon", 170, 190)):
-        count = (stop - start - size) // (size + space) + 1
-        begin = start + (stop - start - (count - 1) * (size + space) - size) // 2
-        begin -= begin % GRID
-        for index in range(count):
-            low = begin + index * (size + space)
-            box = (low, fixed - size // 2, low + size, fixed + size // 2) if horizontal else \
-                (fixed - size // 2, low, fixed + size // 2, low + size)
-            drawing.rect(cut, box)
-
-
-def tap_strip(drawing, kind, x0, x1, y):
-    """A tap strip across a ring's inside, centred on y, joining the ring at both ends."""
-    enclose = RULES["implant_enclose"]
-    box = (x0, y - RING // 2, x1, y + RING // 2)
-    for layer in ("tap", "li", "met1"):
-        drawing.rect(layer, box)
-    _contacts(drawing, True, y, x0 + 300, x1 - 300)
-    drawing.rect("psdm" if kind == "p" else "nsdm", (x0, box[1] - enclose, x1, box[3] + enclose))
-
-
-def guard_ring(drawing, kind, inner):
-    """Closed tap ring of width RING around the inner box: p-tap in psdm, or n-tap in nsdm inside an n-well."""
-    x0, y0, x1, y1 = inner
-    outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
-    sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
-             (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
-    for side in sides:
-        for layer in ("tap", "li", "met1"):
-            drawing.rect(layer, side)
-
-    # contacts along each side, clear of the corners
-    for horizontal, fixed, start, stop in ((True, y0 - RING // 2, x0, x1), (True, y1 + RING // 2, x0, x1),
-                                           (False, x0 - RING // 2, y0, y1), (False, x1 + RING // 2, y0, y1)):
-        _contacts(drawing, horizontal, fixed, start, stop)
-
-    # implant and well
-    enclose = RULES["implant_enclose"]
-    implant = "psdm" if kind == "p" else "nsdm"
-    for side in sides:
-        drawing.rect(implant, (side[0] - enclose, side[1] - enclose, side[2] + enclose, side[3] + enclose))
-    if kind == "n":
-        well = RULES["nwell_enclose_ntap"]
-        drawing.rect("nwell", (outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well))
-    return outer
+def card(device):
+    """Size parameters of a device line in the netlist, in um as the models take them."""
+    if device.kind == "mim":
+        return f"W={device.w:g} L={device.l:g} m={device.m}"
+    return f"W={device.w:g} L={device.l:g} nf=1 m={device.m}"

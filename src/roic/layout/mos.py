@@ -1,6 +1,7 @@
 """Common-centroid MOS arrays"""
 
 from .draw import LayoutError, nm, place_template, placement_grid, routing_grid, shapes_template
+from .shapes import guard_ring, tap_strip, thick_oxide, via_stack
 
 
 class Array:
@@ -93,9 +94,9 @@ class Array:
                 terminals.append((gate, base + kit.GATE_DOWN, source, "down", index))
 
             # implant over the row
-            implant = "nsdm" if self.kind == "nmos" else "psdm"
-            enclose = self.rules["implant_enclose"]
-            self.drawing.rect(implant, (-enclose, base - enclose, x_right + enclose, base + self.w + enclose))
+            if kit.ROW_IMPLANT[self.kind]:
+                implant, enclose = kit.ROW_IMPLANT[self.kind]
+                self.drawing.rect(implant, (-enclose, base - enclose, x_right + enclose, base + self.w + enclose))
 
         # buses at the right, one per net, rail first
         nets = [self.rail] + [net for net in buses_order if net != self.rail]
@@ -106,10 +107,11 @@ class Array:
 
     def _route(self, terminals, tracks, bus_x):
         kit = self.kit
-        via1 = shapes_template("via1_cut", lambda params: [("via1", (-75, -75, 75, 75))])
+        half = kit.VIA_CUTS["v1"] // 2
+        via1 = shapes_template("via1_cut", lambda params: [("v1", (-half, -half, half, half))])
         xs = [x for x, *_ in terminals] + list(bus_x.values())
         ys = list(tracks.values())
-        grid = routing_grid(f"{self.drawing.name}_m1m2", xs, ys, "met1", "met2", kit.STRIP, kit.TRACK, 160, 190, via1)
+        grid = routing_grid(f"{self.drawing.name}_m1m2", xs, ys, "m1", "m2", kit.STRIP, kit.TRACK, 160, 190, via1)
         xs_sorted = sorted(set(int(x) for x in xs))
         ys_sorted = sorted(set(int(y) for y in ys))
 
@@ -119,9 +121,9 @@ class Array:
             track = tracks[row, net, "low" if direction == "down" else "high"]
             m, n = xs_sorted.index(int(x)), ys_sorted.index(int(track))
             if direction == "down":
-                self.drawing.rect("met1", (x - kit.STRIP // 2, track - 160, x + kit.STRIP // 2, y))
+                self.drawing.rect("m1", (x - kit.STRIP // 2, track - 160, x + kit.STRIP // 2, y))
             else:
-                self.drawing.rect("met1", (x - kit.STRIP // 2, y - 100, x + kit.STRIP // 2, track + 160))
+                self.drawing.rect("m1", (x - kit.STRIP // 2, y - 100, x + kit.STRIP // 2, track + 160))
             self.drawing.design.via(grid=grid, mn=[m, n])
             key = (row, net, direction)
             low, high = ends.get(key, (x, x))
@@ -136,8 +138,9 @@ class Array:
             self.drawing.design.route(grid=grid, mn=[[m0, n], [m1, n]])
 
         # via2 from each track onto its bus
-        via2 = shapes_template("via2_cut", lambda params: [("via2", (-100, -100, 100, 100))])
-        grid2 = routing_grid(f"{self.drawing.name}_m2m3", list(bus_x.values()), ys, "met3", "met2", kit.BUS, kit.TRACK, 200, 190, via2)
+        half2 = kit.VIA_CUTS["v2"] // 2
+        via2 = shapes_template("via2_cut", lambda params: [("v2", (-half2, -half2, half2, half2))])
+        grid2 = routing_grid(f"{self.drawing.name}_m2m3", list(bus_x.values()), ys, "m3", "m2", kit.BUS, kit.TRACK, 200, 190, via2)
         bus_sorted = sorted(bus_x.values())
         self.bus_low = {}
         for (row, net, side), y in tracks.items():
@@ -147,26 +150,25 @@ class Array:
     def finish(self, ring_kind, ports):
         """Close the cell: guard ring, buses up to the ring's top edge, rail taps, pins and unit labels."""
         drawing, rules, kit = self.drawing, self.rules, self.kit
-        inner = drawing.bbox(["diff", "poly", "li", "met1", "met2", "met3"])
+        inner = drawing.bbox(kit.ARRAY_LAYERS)
         inner = (inner[0] - kit.CLEARANCE, inner[1] - kit.CLEARANCE, inner[2] + kit.CLEARANCE, inner[3] + kit.CLEARANCE)
-        outer = kit.guard_ring(drawing, ring_kind, inner)
+        outer = guard_ring(drawing, ring_kind, inner)
         ring_middle = inner[3] + kit.RING // 2
         if self.strip is not None:
-            kit.tap_strip(drawing, ring_kind, inner[0], inner[2], self.strip)
+            tap_strip(drawing, ring_kind, inner[0], inner[2], self.strip)
 
         # buses up to the top edge
         for net, x in self.bus_x.items():
-            drawing.rect("met3", (x - kit.BUS // 2, self.bus_low[net] - 200, x + kit.BUS // 2, outer[3]))
+            drawing.rect("m3", (x - kit.BUS // 2, self.bus_low[net] - 200, x + kit.BUS // 2, outer[3]))
             if net in ports:
-                drawing.pin("met3", (x - kit.BUS // 2, outer[3] - 600, x + kit.BUS // 2, outer[3]), ports[net])
+                drawing.pin("m3", (x - kit.BUS // 2, outer[3] - 600, x + kit.BUS // 2, outer[3]), ports[net])
 
         # tie the rail bus to the ring
         x = self.bus_x[self.rail]
-        kit.via_stack(drawing, x, ring_middle, "met1", "met3")
+        via_stack(drawing, x, ring_middle, "m1", "m3")
 
-        # hvi over everything
-        enclose = rules["hvi_enclose"]
-        drawing.rect("hvi", (outer[0] - enclose, outer[1] - enclose, outer[2] + enclose, outer[3] + enclose))
+        # thick oxide over everything
+        thick_oxide(drawing, outer)
         for name, x, y in self.units:
             drawing.label("unit", name, x, y)
         return outer

@@ -9,19 +9,20 @@ def trunks(drawing, pins, order, base):
 
     pins maps a net to (x, y) points where a vertical met3 bus ends; each bus is raised to its trunk.
     order lists the nets from the lowest trunk up. Returns {net: (y, x0, x1)}."""
+    kit = drawing.kit
+    half = kit.VIA_CUTS["v3"] // 2
     placed = {}
     for position, net in enumerate(order):
         y = base + position * TRUNK_PITCH
         xs = [x for x, _y in pins.get(net, [])]
         for x, top in pins.get(net, []):
-            drawing.rect("met3", (x - drawing.kit.BUS // 2, top - 300, x + drawing.kit.BUS // 2, y + 190))
-            half = 100
-            drawing.rect("via3", (x - half, y - half, x + half, y + half))
+            drawing.rect("m3", (x - kit.BUS // 2, top - 300, x + kit.BUS // 2, y + 190))
+            drawing.rect("v3", (x - half, y - half, x + half, y + half))
         if not xs:
             continue
         x0, x1 = min(xs) - 400, max(xs) + 400
         if x1 - x0 < 2000:
             x1 = x0 + 2000
-        drawing.rect("met4", (x0, y - TRUNK // 2, x1, y + TRUNK // 2))
+        drawing.rect("m4", (x0, y - TRUNK // 2, x1, y + TRUNK // 2))
         placed[net] = (y, x0, x1)
     return placed

@@ -1,0 +1,200 @@
+"""IHP SG13G2 kit"""
+
+NAME = "ihp-sg13g2"
+FAMILY = "ihp-sg13g2"
+DBU = 0.001
+GRID = 5
+
+# GDS layers
+LAYERS = {
+    "activ": (1, 0),
+    "poly": (5, 0),
+    "cont": (6, 0),
+    "psd": (14, 0),
+    "nwell": (31, 0),
+    "tgo": (44, 0),
+    "m1": (8, 0),
+    "v1": (19, 0),
+    "m2": (10, 0),
+    "v2": (29, 0),
+    "m3": (30, 0),
+    "v3": (49, 0),
+    "m4": (50, 0),
+    "v4": (66, 0),
+    "m5": (67, 0),
+    "tv1": (125, 0),
+    "tm1": (126, 0),
+    "mim": (36, 0),
+}
+LABELS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25)}
+PINS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
+
+# Unit labels of arrays go on a layer that the kit does not define, so no deck reads it.
+UNIT_TEXT = (236, 0)
+
+MODELS = {
+    "nmos": "sg13_hv_nmos",
+    "pmos": "sg13_hv_pmos",
+    "mim": "cap_cmim",
+}
+
+# Metal stack, bottom up, with the cut above each layer
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUTS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4", "m5": "tv1"}
+
+# Design rules in nm that the generators use, from the kit's layout rules
+RULES = {
+    "min_l": 450,  # Gat.a3, 3.3 V NFET; the PFET allows 400
+    "min_w": 300,
+    "poly_space": 250,  # Gat.b1
+    "poly_endcap": 180,  # Gat.c
+    "poly_to_activ": 70,  # Gat.d
+    "contact": 160,  # Cnt.a
+    "contact_space": 180,  # Cnt.b
+    "activ_enclose_contact": 70,  # Cnt.c
+    "poly_enclose_contact": 70,  # Cnt.d
+    "poly_contact_to_activ": 140,  # Cnt.e
+    "contact_to_gate": 110,  # Cnt.f
+    "met1_enclose_contact_end": 50,  # M1.c1
+    "met1_space": 180,  # M1.b
+    "via": 190,  # V1.a to V4.a
+    "metal_enclose_via_end": 50,  # V1.c1, Mn.c1
+    "metal_space": 210,  # Mn.b
+    "metal_space_wide": 240,  # Mn.e
+    "nwell_space_ptap": 620,  # NW.f1
+    "nwell_space_nactiv": 620,  # NW.d1
+}
+
+# Template and routing pitches in nm; SD is the diffusion between gates, with a contact column in the middle
+SD = 400
+TRACK = 290
+TRACK_PITCH = 520
+STRIP = 290
+BUS = 330
+BUS_PITCH = 800
+RING = 400
+CLEARANCE = 800
+TAP_GAP = 1400
+
+# Cut sizes and landing pads of a via stack; the pads meet the metals' minimum areas
+VIA_CUTS = {"v1": 190, "v2": 190, "v3": 190, "v4": 190, "tv1": 420}
+VIA_PADS = {"m1": 310, "m2": 400, "m3": 400, "m4": 400, "m5": 620, "tm1": 1640}
+
+# Metal1 ends of the gate contacts, above the diffusion top and below its bottom
+GATE_UP = 400
+GATE_DOWN = -300
+
+# Taps: the layers of a tap ring or strip, its cuts as (cut, size, space), implants and well
+TAP_LAYERS = ("activ", "m1")
+TAP_CUTS = (("cont", 160, 180),)
+TAP_IMPLANT = {"p": "psd", "n": None}
+TAP_IMPLANT_ENCLOSE = 100
+WELL = "nwell"
+WELL_ENCLOSE = 620  # NW.e1, an n-tap inside thick oxide
+
+# Source and drain implant over a row of devices, and the thick-oxide marker over a cell.
+# N+ is the default doping, so an NMOS row needs no implant; pSD keeps 0.4 um from a thick-oxide gate (pSD.i1).
+ROW_IMPLANT = {"nmos": None, "pmos": ("psd", 400)}
+THICK_OXIDE = ("tgo", 400)
+
+# Layers that bound the devices and wiring of an array, for the ring clearance
+ARRAY_LAYERS = ("activ", "poly", "m1", "m2", "m3")
+
+# MIM unit: dielectric, plates, the cut from the top plate and their rules (MIM.a to MIM.d, TV1.a to TV1.d)
+MIM = {
+    "layer": "mim",
+    "bottom": "m5",
+    "top": "tm1",
+    "via": "tv1",
+    "via_size": 420,
+    "via_pitch": 840,
+    "via_margin": 770,
+    "bottom_enclose": 600,
+    "top_inset": 350,
+    "min_width": 1140,
+}
+
+
+def _pitch_problems():
+    """Rules that the pitches above must meet, as (rule, needed, drawn) where drawn falls short."""
+    rules = RULES
+    checks = [
+        ("contact_to_gate", rules["contact"] + 2 * rules["contact_to_gate"], SD),
+        ("poly_space", rules["poly_space"], SD),
+        ("met1_space", STRIP + rules["met1_space"], SD + rules["min_l"]),
+        ("met1_enclose_via1", rules["via"] + 2 * rules["metal_enclose_via_end"], STRIP),
+        ("met2_enclose_via1", rules["via"] + 2 * rules["metal_enclose_via_end"], TRACK),
+        ("met2_space", TRACK + rules["metal_space"], TRACK_PITCH),
+        ("met3_enclose_via2", rules["via"] + 2 * rules["metal_enclose_via_end"], BUS),
+        ("met3_space", VIA_PADS["m3"] // 2 + BUS // 2 + rules["metal_space_wide"], BUS_PITCH),
+        ("tap_enclose_contact", rules["contact"] + 2 * rules["activ_enclose_contact"], RING),
+        ("nwell_space_ptap", rules["nwell_space_ptap"], CLEARANCE),
+    ]
+    return [(rule, needed, drawn) for rule, needed, drawn in checks if drawn < needed]
+
+
+if _pitch_problems():
+    raise ImportError(f"sg13g2 pitches break kit rules: {_pitch_problems()}")
+
+
+# Device templates, in nm, drawn about the first source contact and the diffusion bottom
+
+
+def _column(x, w):
+    """Contacts of one S/D column on a finger of width w, and the Metal1 over them."""
+    contact, pitch = RULES["contact"], RULES["contact"] + RULES["contact_space"]
+    inside = w - 2 * RULES["activ_enclose_contact"]
+    count = max(1, (inside - contact) // pitch + 1)
+    start = (w - (count - 1) * pitch - contact) // 2
+    start -= start % GRID
+    boxes = [("cont", (x - contact // 2, start + index * pitch, x + contact // 2, start + index * pitch + contact))
+             for index in range(count)]
+    end = RULES["met1_enclose_contact_end"]
+    boxes.append(("m1", (x - STRIP // 2, start - end, x + STRIP // 2, start + (count - 1) * pitch + contact + end)))
+    return boxes
+
+
+def _gate_contact(x, y):
+    """Poly contact centred at x with its contact bottom at y."""
+    contact = RULES["contact"]
+    poly, end = RULES["poly_enclose_contact"], RULES["met1_enclose_contact_end"]
+    return [
+        ("poly", (x - contact // 2 - poly, y - poly, x + contact // 2 + poly, y + contact + poly)),
+        ("cont", (x - contact // 2, y, x + contact // 2, y + contact)),
+        ("m1", (x - STRIP // 2, y - end, x + STRIP // 2, y + contact + end)),
+    ]
+
+
+def mos_unit(w, l):
+    """Two fingers sharing a drain, sources at x = 0 and x = pitch, gates joined by a strap with a contact on top."""
+    pitch = 2 * l + 2 * SD
+    drain = SD + l
+    boxes = [("activ", (-SD // 2, 0, pitch + SD // 2, w))]
+    for left in (SD // 2, SD + l + SD // 2):
+        boxes.append(("poly", (left, -RULES["poly_endcap"], left + l, w + 170)))
+    boxes.append(("poly", (SD // 2, w + 170, SD + l + SD // 2 + l, w + 470)))
+    boxes += _gate_contact(drain, w + 240)
+    for x in (0, drain, pitch):
+        boxes += _column(x, w)
+    return boxes
+
+
+def mos_end(w, l):
+    """A dummy finger past the last source, with its gate contact below the diffusion.
+
+    The contact sits 0.39 um below the diffusion, so its Metal1 clears the S/D columns on both sides."""
+    centre = SD // 2 + l // 2
+    outer = SD + l
+    boxes = [("activ", (-SD // 2, 0, outer + SD // 2, w))]
+    boxes.append(("poly", (SD // 2, -460, SD // 2 + l, w + RULES["poly_endcap"])))
+    boxes += _gate_contact(centre, -390)
+    for x in (0, outer):
+        boxes += _column(x, w)
+    return boxes
+
+
+def card(device):
+    """Size parameters of a device line in the netlist, in metres as the models take them."""
+    if device.kind == "mim":
+        return f"w={device.w:g}u l={device.l:g}u m={device.m}"
+    return f"w={device.w:g}u l={device.l:g}u ng=1 m={device.m}"

@@ -1,0 +1,22 @@
+# Column description with the SKY130 section only
+
+# Table I operating point of the dual-integration CDS readout
+operating_point:
+  vdd: 3.3
+  vcom: 1.65
+  ibias_ua: 1.0
+  t_int_us: 8.0
+  c_int_pf: 3.0
+  hold_pf: 2.0
+  bolometer_kohm: 150.0
+  radiated_kohm: 145.0
+
+# Two-stage Miller amplifier. A unit is a two-finger device, finger_w and l are in um,
+# and units fill the given number of rows in a common-centroid array.
+amp:
+  sky130A:
+    bias_mirror: {finger_w: 2.0, l: 5.0, rows: 4, units: [2, 4, 10]}
+    input_pair: {finger_w: 0.55, l: 4.5, rows: 2, units: 2}
+    load_mirror: {finger_w: 4.0, l: 1.05, rows: 2, units: [2, 2]}
+    output_stage: {finger_w: 4.0, l: 1.05, rows: 2, units: 10}
+    miller: {unit_w: 10.75, unit_l: 10.75, columns: 2, rows: 2}
