@@ -8,7 +8,11 @@ PYTHON ?= python3
 VENV ?= .venv
 BIN := $(VENV)/bin
 
-.PHONY: all build test signoff clean
+# signoff configuration of each kit
+CONFIG_sky130A := column_sky130
+CONFIG_ihp-sg13g2 := column_sg13g2
+
+.PHONY: all build test signoff klayout-lvs clean
 
 all: build
 
@@ -26,7 +30,11 @@ test: $(VENV)/.installed
 	$(BIN)/python -m pytest -v
 
 signoff: build
-	signoff run signoff/column_sky130.toml
+	signoff run signoff/$(CONFIG_$(KIT)).toml
+
+# the kit's own KLayout LVS deck, SG13G2 only
+klayout-lvs: build
+	$(BIN)/python -m roic.lvs $(KIT) $(OUT)/$(KIT)/n$(N)
 
 clean:
 	rm -rf $(OUT)

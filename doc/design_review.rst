@@ -1,7 +1,7 @@
 Design review
 =============
 
-The column plan was reviewed before design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. A second review of the plan later added cases S1 to S3. The plan was changed for every finding, and no limit of the specification was eased.
+The column plan was reviewed before design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. A second review of the plan added cases S1 to S3, and a review of the revised plan added cases T1 to T5. The plan was changed for every finding, and no limit of the specification was eased.
 
 The last column names the test or run that covers each finding. Where that test does not exist yet, the finding's part stands in ``signoff/pending`` under the row named here, and the fix is carried in that part's description until it is built.
 
@@ -17,12 +17,12 @@ The last column names the test or run that covers each finding. Where that test 
    * - R1
      - R_B stayed on the summing node between integrations, so C2 kept ramping through the sample phases and the amplifier sank 11 uA in reset. Idle lines sagged to 0 V and dumped 3.3 pC onto the summing node when they reconnected.
      - high
-     - Every line is switched make-before-break between the summing node and VCOM and sits on the summing node only in its own integration.
+     - Every line is steered between the summing node and VCOM and sits on the summing node only from the reset before its integration to the end of it. Idle lines are parked on VCOM.
      - Not built yet. Two-row bench at N = 1 and N = 8, ss_hot and ff_cold, under ``roic-*:cell:input_unit`` and ``roic-*:cell:column``.
    * - R2
      - The 20 uS of bolometer load on the summing node makes each integration lose G/(C_F w_u) of its current. The reference ramp is N times steeper, so a fixed 4 MHz amplifier gave a gain ratio of 0.82 at N = 2.
      - high
-     - The Miller capacitor is split in the C1:C2 ratio and switched with the feedback capacitor. The ``amp`` Miller capacitor is an array of MIM units on one bottom plate, ready to be split.
+     - The Miller capacitor is split in the C1:C2 ratio and switched with the feedback capacitor. The ``amp`` Miller capacitor is an array of MIM units on one bottom plate on both kits, ready to be split.
      - Not built yet. Hand-model gain-ratio test at N = 2 and N = 8 and the cds_residual row, under ``roic:check:hand_model`` and ``column_*:spec:cds_residual``.
    * - R3
      - cds_residual ran at tt only, while the on-resistance mismatch of the signal and reference switches gives about 3.8 mV sigma at ss_hot.
@@ -38,7 +38,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The loop bench left out the sampling phases, where an amplifier at 60 deg in the other phases had 33 to 48 deg, and the buffer loops had no row.
      - medium
      - loop_pm covers all five integrator phases at every built N and both buffer loops, and amp_gain covers every amplifier cell.
-     - amp_gain on ``amp`` runs in signoff at three corners after extraction. loop_pm is not built yet, under ``column_*:spec:loop_pm``.
+     - amp_gain on ``amp`` runs in ``signoff run`` at three corners after extraction on both kits. loop_pm is not built yet, under ``column_*:spec:loop_pm``.
    * - R6
      - The hand-model ratio check divided 0 by 0 with R_CDS = R_B, and plain equation (2) was off by up to 21 percent from switch resistance alone.
      - medium
@@ -58,7 +58,7 @@ The last column names the test or run that covers each finding. Where that test 
      - N = 1 was accepted but never built or benched, and the arrays rule took the centroid of an empty C1.
      - medium
      - integrator_n1 and column_n1 are built and signed off, and the arrays rule fails on an undeclared empty device.
-     - The command line builds N = 1 (``tests/test_cli.py``). The cells at N = 1 are not built yet, under ``roic-*:cell:integrator`` and ``roic:check:array_rule``.
+     - The command line builds N = 1 on both kits (``tests/test_cli.py``). The cells at N = 1 are not built yet, under ``roic-*:cell:integrator`` and ``roic:check:array_rule``.
    * - R10
      - On 2 cores CI needed about 46 minutes of simulation.
      - medium
@@ -70,17 +70,42 @@ The last column names the test or run that covers each finding. Where that test 
      - Unit size and core shape are parameters of the array generator.
      - Not built yet, under ``roic-*:cell:mim_array`` and the pitch stretch row.
    * - S1
-     - The loop bench puts the 2 pF line on the summing node in every phase, but no line is connected in reset or sampling. Sampling V_REF at N = 2 has a feedback factor of 0.88 (1.5 pF against 0.2 pF of input parasitics), not the 0.41 that the bench sees, and 0.65 against 0.15 at N = 8 with one eighth of the Miller capacitor. A loop that prints 60 deg then has about 46 deg at N = 2 and 23 deg at N = 8.
+     - The loop bench puts the 2 pF line on the summing node in every phase, but no line is connected while sampling. Sampling V_REF at N = 2 has a feedback factor of 0.88 (1.5 pF against 0.2 pF of input parasitics), not the 0.41 that the bench sees, and 0.65 against 0.15 at N = 8 with one eighth of the Miller capacitor. A loop that prints 60 deg then has about 46 deg at N = 2 and 23 deg at N = 8.
      - high
-     - The loop bench loads each phase with exactly what the timing table connects, so there is no line in reset or sampling. The integrator description states which Miller sections are connected in each reset.
+     - The loop bench loads each phase with exactly what the timing table connects, with no line while sampling. The timing table gives the Miller sections of each phase: all of them in reset and in both sample phases, and only the C2 sections during the reference integration.
      - Not built yet, under ``roic-*:cell:integrator:phase_loads`` and ``column_*:spec:loop_pm``.
    * - S2
-     - After reset the summing node sits at VCOM + Vos, while idle lines sit at VCOM. Steering a 2 pF line onto it moves the output by 1.33 Vos on C2 at N = 2 and by 0.67 Vos on C1 + C2, so 0.67 Vos stays in V_SIG minus V_REF. With 3 mV of offset sigma that is 2.0 mV, and 2.4 mV with the budgeted 1.4 mV, against 2 mV. The factor is 4.7 at N = 8.
+     - After reset the summing node sits at VCOM + Vos, while idle lines sit at VCOM. Steering a 2 pF line onto it at the start of an integration leaves 0.67 Vos in V_SIG minus V_REF at N = 2 and 4.7 Vos at N = 8.
      - high
-     - Each integration's lines are steered onto the summing node during the reset before it, and the integration starts when PHI_RST opens. Amplifier offset enters the residual budget.
-     - Not built yet, under ``roic-*:cell:column:line_offset`` and ``column_*:spec:cds_residual``.
+     - Each integration's lines join the summing node during the reset before it and leave break before make at its end, so no line charge and no VCOM path reaches the feedback capacitor while charge is counted. The offset of every amplifier cell is measured by Monte Carlo and given in its document.
+     - OFFSET_RUN Lines and residual are not built yet, under ``roic-*:cell:column:line_offset`` and ``column_*:spec:cds_residual``.
    * - S3
-     - The column bus capacitance has no value and no row checks the read time. With 10 pF, a read from 2.7 V to 1.65 V and then to 0.6 V on 3 uA takes 7 us against the 5 us window at N = 2.
+     - The column bus capacitance had no value and no row checked the read time. With 10 pF, a read from 2.7 V to 1.65 V and then to 0.6 V on 3 uA takes 7 us against the 5 us window at N = 2.
      - medium
-     - The column states its largest bus capacitance, and every column and readout-loop bench uses it. The range and residual benches take both reads within the window.
+     - VOUT drives at most 3 pF. Each value is read in its own slot, the shortest being 3 us at N = 8, and settles within 1 mV there.
      - Not built yet, under ``roic-*:cell:sample_hold:bus_load``.
+   * - T1
+     - C_RS and C_SS shared one top-plate switch, so reading V_SIG of row k while C_RS sampled row k + 1 opened the readout loop and sent VOUT to a rail exactly when the benches read.
+     - high
+     - C_RS and C_SS have separate top-plate nodes and switches (PHI_TR, PHI_TS). A read switch is never closed while its capacitor samples, and RD_REF and RD_SIG are never high together.
+     - Not built yet. Two-row bench at N = 8 under ``roic-*:cell:sample_hold``.
+   * - T2
+     - No control kept C1 out of the feedback in sample V_REF. Following PHI_REF halved V_REF minus VCOM at N = 2, and following PHI_SR left a gap in which C1 met the floating summing node.
+     - high
+     - PHI_C1 changes only while PHI_RST is high, every edge of a row keeps its order with at least 20 ns between edges, and PHI_MIL reconnects the C1 Miller sections only after the lines have left.
+     - Not built yet. Two-row bench with every ordered edge pair at its minimum spacing, cds_offset and cds_residual, under ``roic-*:cell:integrator`` and ``roic-*:cell:column``.
+   * - T3
+     - The lines leave the summing node while it lags by v_x, so C_line v_x never reaches the feedback capacitor and is divided by C2 in one integration and by C1 + C2 in the other. The gain ratio is 0.997 at N = 2 and 0.982 at N = 8.
+     - medium
+     - The C2 Miller sections are smaller than the plain ratio by k = (G + N C_line/T_INT)/(G + C_line/T_INT), 1.012 at N = 2 and 1.086 at N = 8, with a trim unit where needed.
+     - Not built yet. Hand-model gain-ratio test at N = 2 and N = 8, under ``roic:check:hand_model``.
+   * - T4
+     - The CI table undercounted runs. Each kit makes about 340 runs, which did not fit 60 minutes on 2 cores at the cost first assumed.
+     - medium
+     - Every run is counted, a bench prints all its configurations from one run, column benches are written for speed, and the cost of one residual run is measured when the column first exists.
+     - Stage times on 8 and 2 cores in ``doc/ci_times.rst``. The residual run is not built yet.
+   * - T5
+     - A make-before-break input unit put VCOM on the summing node through two closed switches at the end of each integration, and the float of LINE_B and LINE_C in the gap was understated.
+     - low
+     - The input unit is break-before-make with a local non-overlap gap of at least 5 ns, and the float is described as it is.
+     - Not built yet, under ``roic-*:cell:input_unit``.

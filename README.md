@@ -2,7 +2,7 @@
 
 roic generates the column readout of a microbolometer focal plane from one description. The circuit is the dual-integration CDS readout of "Column readout circuit with dual integration CDS for infrared imagers" (Park, Yang, Ahn and Kim, IEICE Electronics Express). Each cell is described once in Python, and both its SPICE netlist and its layout are written from that description. Placement and routing use laygo2 templates and grids on the project's own device drawings, and the layout is exported to GDS through klayout.db.
 
-The SKY130 kit (sky130A) is built. The IHP SG13G2 kit (ihp-sg13g2) is accepted by the command line and answers that it is not built yet.
+Both kits are built: SKY130 (sky130A) with the 3.3 V devices nfet_g5v0d10v5 and pfet_g5v0d10v5, and IHP SG13G2 (ihp-sg13g2) with sg13_hv_nmos and sg13_hv_pmos. Each kit module holds the kit's layers by role, its rules and pitches and the project's own device templates, so every generator runs unchanged on both.
 
 ## Set-up
 
@@ -23,7 +23,7 @@ make test     # runs the tests
 | split ratio N = 1 + C1/C2 | `N` | `--split` | 1, 2, 4 or 8 |
 | description | `SPEC` | `--spec` | YAML file, default `specs/column.yaml` |
 
-For example, `make KIT=sky130A N=4` runs `python -m roic build --kit sky130A --spec specs/column.yaml --split 4`. An unknown kit, any other N, a missing or malformed YAML file, a missing or unknown key, and a value of the wrong type or out of range are refused with a one-line message and a non-zero exit, and nothing is written under `build/`.
+For example, `make KIT=ihp-sg13g2 N=4` builds the SG13G2 column at N = 4, and `make KIT=sky130A N=4` runs `python -m roic build --kit sky130A --spec specs/column.yaml --split 4`. An unknown kit, any other N, a missing or malformed YAML file, a missing or unknown key, and a value of the wrong type or out of range are refused with a one-line message and a non-zero exit, and nothing is written under `build/`.
 
 ## Outputs
 
@@ -35,18 +35,33 @@ Everything is written under `build/KIT/nN/` and is never committed.
 | GDS of each cell | `gds/CELL.gds` |
 | build report, naming what was drawn outside laygo2's grids | `report.txt` |
 
-The cells built so far are `current_mirror`, `diff_pair` and `amp`. The design of the amplifier and its measured figures are in `doc/amp.rst`.
+The cells built so far are `current_mirror`, `diff_pair` and `amp`, on both kits. The design of the amplifier and its measured figures are in `doc/amp.rst`.
+
+## Source folders
+
+| Folder | Contents | Where a new one goes |
+|---|---|---|
+| `src/roic/kits/` | one module for each kit: layers by role, rules, pitches, device templates, tap and MIM data | a new kit is a new module, listed in `kits/__init__.py` |
+| `src/roic/layout/` | laygo2 drawing, MOS and MIM arrays, via stacks, tap rings, block routing, GDS export | |
+| `src/roic/cells/` | cell generators, each building one `Cell` with its netlist and layout | a new cell, called from `build.py` |
+| `src/roic/rules/` | the project's own layout rules, which read the GDS alone | |
+| `src/roic/lvs.py` | the KLayout LVS stage of SG13G2 | |
+| `benches/` | ngspice decks that `signoff` runs | |
+| `signoff/` | sign-off configurations, the locked limits and `pending` | |
 
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the machine. It runs the kit's DRC and LVS, extracts parasitics, and simulates the project's benches in `benches/` on the extracted netlists at every corner of the specification:
 
 ```
-make signoff          # or: signoff run signoff/column_sky130.toml
+make signoff                    # or: signoff run signoff/column_sky130.toml
+make signoff KIT=ihp-sg13g2     # or: signoff run signoff/column_sg13g2.toml
 ```
 
 Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which holds every part of the column that is not built or not met yet.
 
+The requirements name the kit's own KLayout LVS deck as the LVS of SG13G2, and `signoff` matches layouts with Magic and netgen. The project therefore also runs the deck under `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs` on every SG13G2 cell with `make klayout-lvs KIT=ihp-sg13g2`, which fails on a mismatch, on a deck that cannot run and on a report that cannot be read.
+
 ## Continuous integration
 
-`.ci/run` installs what it uses, builds every split ratio from source, runs `make test`, runs `signoff run signoff/column_sky130.toml` and prints `signoff/pending`. The stage times are kept in `doc/ci_times.rst`.
+`.ci/run` installs what it uses, builds every split ratio of both kits from source, runs the own arrays rule on every GDS, runs the KLayout LVS stage on every SG13G2 cell, runs `make test`, runs `signoff run` on `signoff/column_sky130.toml` and `signoff/column_sg13g2.toml` side by side, and prints `signoff/pending`. It fails when any stage fails. The stage times are kept in `doc/ci_times.rst`.
