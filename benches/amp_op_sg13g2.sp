@@ -1,0 +1,24 @@
+amp_op: operating point of amp with the output at VCOM, for hand checks on SG13G2
+* feed the supply, the common mode and the 1 uA bias from VDDA into IBIAS
+VDD VDDA 0 {vdd}
+VSS VSSA 0 0
+VCM VCOM 0 1.65
+IB VDDA IBIAS 1u
+* hold the non-inverting input at VCOM
+VIN INP VCOM dc 0
+* close the loop at DC only, so the output sits at VCOM
+RFB OUT INN 1G
+CFB INN VCOM 1
+* instantiate the amplifier
+Xdut VDDA VSSA INP INN OUT IBIAS amp
+.control
+set num_threads=1
+* solve the operating point
+op
+* read the non-inverting input device and the Miller capacitor, each over all its fingers and units
+let gm1_us = @n.xdut.xpair.xm2.nsg13_hv_nmos[gm]*1e6
+let id1_ua = @n.xdut.xpair.xm2.nsg13_hv_nmos[ids]*1e6
+let cc_ff = @c.xdut.xcc.c1[capacitance]*1e15
+print gm1_us id1_ua cc_ff
+.endc
+.end
