@@ -21,6 +21,7 @@ REFUSALS = [
     ("rows that the units cannot fill", ["--kit", "sky130A", "--spec", CASES / "rows_mismatch.yaml", "--split", "2"], "16 units cannot fill 6 rows"),
     ("unknown key", ["--kit", "sky130A", "--spec", CASES / "unknown_key.yaml", "--split", "2"], "unknown key operating_point.vcm"),
     ("kit section missing", ["--kit", "ihp-sg13g2", "--spec", CASES / "sky130_only.yaml", "--split", "2"], "missing key amp.ihp-sg13g2"),
+    ("finger beyond the models", ["--kit", "ihp-sg13g2", "--spec", CASES / "sg13g2_long_l.yaml", "--split", "2"], "beyond the range of the kit's models"),
     ("missing argument", ["--kit", "sky130A", "--spec", SPEC], "--split"),
 ]
 

@@ -46,6 +46,8 @@ CUTS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4", "m5": "tv1"}
 RULES = {
     "min_l": 450,  # Gat.a3, 3.3 V NFET; the PFET allows 400
     "min_w": 300,
+    "max_l": 10000,  # the hv models are valid up to 10 um in L and W
+    "max_w": 10000,
     "poly_space": 250,  # Gat.b1
     "poly_endcap": 180,  # Gat.c
     "poly_to_activ": 70,  # Gat.d

@@ -15,6 +15,8 @@ class Array:
         self.w, self.l = nm(w), nm(l)
         if self.l < self.rules["min_l"] or self.w < self.rules["min_w"]:
             raise LayoutError(f"{drawing.name}: finger {w} x {l} um is under the kit's minimum")
+        if self.l > self.rules.get("max_l", self.l) or self.w > self.rules.get("max_w", self.w):
+            raise LayoutError(f"{drawing.name}: finger {w} x {l} um is beyond the range of the kit's models")
         if self.w % kit.GRID or self.l % kit.GRID:
             raise LayoutError(f"{drawing.name}: finger {w} x {l} um is off the {kit.GRID} nm grid")
         widths = {len(row) for row in rows}

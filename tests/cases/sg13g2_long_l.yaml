@@ -1,0 +1,74 @@
+# Column description with an SG13G2 input pair just longer than the kit models allow (10 um)
+
+operating_point:
+  vdd: 3.3
+  vcom: 1.65
+  ibias_ua: 1.0
+  t_int_us: 8.0
+  c_int_pf: 3.0
+  hold_pf: 2.0
+  bolometer_kohm: 150.0
+  radiated_kohm: 145.0
+amp:
+  sky130A:
+    bias_mirror:
+      finger_w: 2.0
+      l: 5.0
+      rows: 4
+      units:
+      - 2
+      - 4
+      - 10
+    input_pair:
+      finger_w: 0.55
+      l: 4.5
+      rows: 2
+      units: 2
+    load_mirror:
+      finger_w: 4.0
+      l: 1.05
+      rows: 2
+      units:
+      - 2
+      - 2
+    output_stage:
+      finger_w: 4.0
+      l: 1.05
+      rows: 2
+      units: 10
+    miller:
+      unit_w: 10.75
+      unit_l: 10.75
+      columns: 2
+      rows: 2
+  ihp-sg13g2:
+    bias_mirror:
+      finger_w: 2.0
+      l: 5.0
+      rows: 4
+      units:
+      - 2
+      - 4
+      - 10
+    input_pair:
+      finger_w: 1.1
+      l: 10.05
+      rows: 2
+      units: 2
+    load_mirror:
+      finger_w: 8.0
+      l: 0.7
+      rows: 2
+      units:
+      - 2
+      - 2
+    output_stage:
+      finger_w: 8.0
+      l: 0.7
+      rows: 2
+      units: 10
+    miller:
+      unit_w: 13.0
+      unit_l: 13.0
+      columns: 2
+      rows: 2
