@@ -25,3 +25,13 @@ def default_build(tmp_path_factory):
     result = run_roic("build", "--kit", "sky130A", "--spec", SPEC, "--split", 2, "--out", out)
     assert result.returncode == 0, result.stderr
     return out / "sky130A" / "n2"
+
+
+@pytest.fixture(scope="session")
+def sg13g2_build(tmp_path_factory):
+    """One build of the SG13G2 column at N = 2, shared by the tests that only read it."""
+    out = tmp_path_factory.mktemp("sg13g2") / "build"
+    print(f"building the SG13G2 column into {out}")
+    result = run_roic("build", "--kit", "ihp-sg13g2", "--spec", SPEC, "--split", 2, "--out", out)
+    assert result.returncode == 0, result.stderr
+    return out / "ihp-sg13g2" / "n2"
