@@ -38,3 +38,8 @@ def builds(tmp_path_factory):
 @pytest.fixture(scope="session")
 def default_build(builds):
     return builds("sky130A")
+
+
+@pytest.fixture(scope="session")
+def sg13g2_build(builds):
+    return builds("ihp-sg13g2")

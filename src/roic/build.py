@@ -21,6 +21,8 @@ def build(kit, spec, split, folder):
     built = cells(kit, spec, split)
     (folder / "spice").mkdir(parents=True, exist_ok=True)
     (folder / "gds").mkdir(parents=True, exist_ok=True)
+    if kit.KLAYOUT_LVS:
+        (folder / "lvs").mkdir(parents=True, exist_ok=True)
     written = []
     for name, cell in built.items():
         spice = folder / "spice" / f"{name}.spice"
@@ -28,6 +30,12 @@ def build(kit, spec, split, folder):
         gds = folder / "gds" / f"{name}.gds"
         cell.drawing.write_gds(gds)
         written += [spice, gds]
+
+        # netlist in the form that the kit's KLayout LVS deck reads
+        if kit.KLAYOUT_LVS:
+            lvs = folder / "lvs" / f"{name}.spice"
+            lvs.write_text(cell.netlist(kit, lvs=True))
+            written.append(lvs)
 
     # report what was drawn and how
     lines = [f"roic build report: kit {kit.NAME}, N = {split}", ""]

@@ -37,18 +37,22 @@ class Cell:
             found.setdefault(child.name, child)
         return list(found.values())
 
-    def subcircuit(self, kit):
+    def subcircuit(self, kit, lvs=False):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for device in self.devices:
-            lines.append(f"X{device.name} {' '.join(device.nets)} {kit.MODELS[device.kind]} {kit.card(device)}")
+            # leave shorted devices out of the LVS form, because the KLayout deck drops them from the layout side
+            if lvs and len(set(device.nets)) == 1:
+                continue
+            element = kit.KLAYOUT_LVS[device.kind] if lvs else "X"
+            lines.append(f"{element}{device.name} {' '.join(device.nets)} {kit.MODELS[device.kind]} {kit.card(device)}")
         for name, child, nets in self.instances:
             lines.append(f"X{name} {' '.join(nets[port] for port in child.ports)} {child.name}")
         lines.append(".ends")
         return "\n".join(lines)
 
-    def netlist(self, kit):
-        """SPICE text with this cell and every cell below it."""
-        parts = [f"* {self.name}, written by roic for {kit.NAME}"]
-        parts += [child.subcircuit(kit) for child in self.children()]
-        parts.append(self.subcircuit(kit))
+    def netlist(self, kit, lvs=False):
+        """SPICE text with this cell and every cell below it, in the form that the KLayout deck reads if lvs is set."""
+        parts = [f"* {self.name}, written by roic for {kit.NAME}" + (", KLayout LVS form" if lvs else "")]
+        parts += [child.subcircuit(kit, lvs) for child in self.children()]
+        parts.append(self.subcircuit(kit, lvs))
         return "\n\n".join(parts) + "\n"

@@ -38,6 +38,10 @@ MODELS = {
     "mim": "cap_cmim",
 }
 
+# Element letters of the netlist that the kit's KLayout LVS deck reads. The models are subcircuits, so
+# simulation calls them with X, but the deck reads an X line as an empty black box.
+KLAYOUT_LVS = {"nmos": "M", "pmos": "M", "mim": "C"}
+
 # Metal stack, bottom up, with the cut above each layer
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 CUTS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4", "m5": "tv1"}

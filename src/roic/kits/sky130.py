@@ -34,6 +34,9 @@ PINS = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (7
 # Unit labels of arrays go on a layer that no deck reads.
 UNIT_TEXT = (236, 0)
 
+# The netgen LVS of signoff is the LVS of SKY130, so no KLayout form is written
+KLAYOUT_LVS = None
+
 MODELS = {
     "nmos": "sky130_fd_pr__nfet_g5v0d10v5",
     "pmos": "sky130_fd_pr__pfet_g5v0d10v5",
