@@ -10,6 +10,11 @@ class KitError(ValueError):
     pass
 
 
+def pitch_problems(checks):
+    """The (rule, needed, drawn) entries of a kit whose drawn pitch in nm falls short of what its rule needs."""
+    return [(rule, needed, drawn) for rule, needed, drawn in checks if drawn < needed]
+
+
 def load(name):
     """Return the kit module for a kit name, or raise KitError with a one-line reason."""
     if name not in KNOWN:

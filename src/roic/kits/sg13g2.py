@@ -1,5 +1,7 @@
 """IHP SG13G2 kit"""
 
+from . import pitch_problems
+
 NAME = "ihp-sg13g2"
 FAMILY = "ihp-sg13g2"
 DBU = 0.001
@@ -121,26 +123,21 @@ MIM = {
 }
 
 
-def _pitch_problems():
-    """Rules that the pitches above must meet, as (rule, needed, drawn) where drawn falls short."""
-    rules = RULES
-    checks = [
-        ("contact_to_gate", rules["contact"] + 2 * rules["contact_to_gate"], SD),
-        ("poly_space", rules["poly_space"], SD),
-        ("met1_space", STRIP + rules["met1_space"], SD + rules["min_l"]),
-        ("met1_enclose_via1", rules["via"] + 2 * rules["metal_enclose_via_end"], STRIP),
-        ("met2_enclose_via1", rules["via"] + 2 * rules["metal_enclose_via_end"], TRACK),
-        ("met2_space", TRACK + rules["metal_space"], TRACK_PITCH),
-        ("met3_enclose_via2", rules["via"] + 2 * rules["metal_enclose_via_end"], BUS),
-        ("met3_space", VIA_PADS["m3"] // 2 + BUS // 2 + rules["metal_space_wide"], BUS_PITCH),
-        ("tap_enclose_contact", rules["contact"] + 2 * rules["activ_enclose_contact"], RING),
-        ("nwell_space_ptap", rules["nwell_space_ptap"], CLEARANCE),
-    ]
-    return [(rule, needed, drawn) for rule, needed, drawn in checks if drawn < needed]
-
-
-if _pitch_problems():
-    raise ImportError(f"sg13g2 pitches break kit rules: {_pitch_problems()}")
+# Rules that the pitches above must meet, as (rule, needed, drawn)
+PITCH_CHECKS = [
+    ("contact_to_gate", RULES["contact"] + 2 * RULES["contact_to_gate"], SD),
+    ("poly_space", RULES["poly_space"], SD),
+    ("met1_space", STRIP + RULES["met1_space"], SD + RULES["min_l"]),
+    ("met1_enclose_via1", RULES["via"] + 2 * RULES["metal_enclose_via_end"], STRIP),
+    ("met2_enclose_via1", RULES["via"] + 2 * RULES["metal_enclose_via_end"], TRACK),
+    ("met2_space", TRACK + RULES["metal_space"], TRACK_PITCH),
+    ("met3_enclose_via2", RULES["via"] + 2 * RULES["metal_enclose_via_end"], BUS),
+    ("met3_space", VIA_PADS["m3"] // 2 + BUS // 2 + RULES["metal_space_wide"], BUS_PITCH),
+    ("tap_enclose_contact", RULES["contact"] + 2 * RULES["activ_enclose_contact"], RING),
+    ("nwell_space_ptap", RULES["nwell_space_ptap"], CLEARANCE),
+]
+if pitch_problems(PITCH_CHECKS):
+    raise ImportError(f"sg13g2 pitches break kit rules: {pitch_problems(PITCH_CHECKS)}")
 
 
 # Device templates, in nm, drawn about the first source contact and the diffusion bottom

@@ -1,5 +1,7 @@
 """SKY130 kit"""
 
+from . import pitch_problems
+
 NAME = "sky130A"
 FAMILY = "sky130"
 DBU = 0.001
@@ -131,27 +133,22 @@ MIM = {
 }
 
 
-def _pitch_problems():
-    """Rules that the pitches above must meet, as (rule, needed, drawn) where drawn falls short."""
-    rules = RULES
-    checks = [
-        ("contact_to_gate", rules["contact"] + 2 * rules["contact_to_gate"], SD),
-        ("poly_space", rules["poly_space"], SD),
-        ("sd_overhang", rules["sd_overhang"], SD),
-        ("met1_space", STRIP + rules["met1_space"], SD + rules["min_l"]),
-        ("met1_enclose_via1", rules["via1"] + 2 * rules["met1_enclose_via1"], STRIP),
-        ("met2_enclose_via2", rules["via2"] + 2 * rules["met2_enclose_via2"], TRACK),
-        ("met2_space", TRACK + rules["met2_space"], TRACK_PITCH),
-        ("met3_enclose_via2", rules["via2"] + 2 * rules["met3_enclose_via2"], BUS),
-        ("met3_space", VIA_PADS["m3"] // 2 + BUS // 2 + rules["met3_space"], BUS_PITCH),
-        ("tap_enclose_contact", rules["contact"] + 2 * rules["tap_enclose_contact"], RING),
-        ("diff_to_ptap", rules["diff_to_ptap"] + rules["implant_enclose"], CLEARANCE),
-    ]
-    return [(rule, needed, drawn) for rule, needed, drawn in checks if drawn < needed]
-
-
-if _pitch_problems():
-    raise ImportError(f"sky130 pitches break kit rules: {_pitch_problems()}")
+# Rules that the pitches above must meet, as (rule, needed, drawn)
+PITCH_CHECKS = [
+    ("contact_to_gate", RULES["contact"] + 2 * RULES["contact_to_gate"], SD),
+    ("poly_space", RULES["poly_space"], SD),
+    ("sd_overhang", RULES["sd_overhang"], SD),
+    ("met1_space", STRIP + RULES["met1_space"], SD + RULES["min_l"]),
+    ("met1_enclose_via1", RULES["via1"] + 2 * RULES["met1_enclose_via1"], STRIP),
+    ("met2_enclose_via2", RULES["via2"] + 2 * RULES["met2_enclose_via2"], TRACK),
+    ("met2_space", TRACK + RULES["met2_space"], TRACK_PITCH),
+    ("met3_enclose_via2", RULES["via2"] + 2 * RULES["met3_enclose_via2"], BUS),
+    ("met3_space", VIA_PADS["m3"] // 2 + BUS // 2 + RULES["met3_space"], BUS_PITCH),
+    ("tap_enclose_contact", RULES["contact"] + 2 * RULES["tap_enclose_contact"], RING),
+    ("diff_to_ptap", RULES["diff_to_ptap"] + RULES["implant_enclose"], CLEARANCE),
+]
+if pitch_problems(PITCH_CHECKS):
+    raise ImportError(f"sky130 pitches break kit rules: {pitch_problems(PITCH_CHECKS)}")
 
 
 # Device templates, in nm, drawn about the first source contact and the diffusion bottom
