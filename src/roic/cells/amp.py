@@ -88,6 +88,6 @@ def amp(kit, name, size, parts=None):
     cell.drawing = drawing
     drawing.outline = outer
     cell.notes += [note for _i, child, _n in connections for note in child.notes]
-    cell.notes.append(f"{name}: Miller capacitor of {miller['columns'] * miller['rows']} MIM units "
-                      f"{miller['unit_w']} x {miller['unit_l']} um on one bottom plate, top plates joined in met4")
+    cell.notes.append(f"{name}: Miller capacitor of {miller['columns'] * miller['rows']} {kit.MODELS['mim']} units "
+                      f"{miller['unit_w']} x {miller['unit_l']} um on one bottom plate, top plates joined in one plate")
     return cell

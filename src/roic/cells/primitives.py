@@ -55,9 +55,9 @@ def common_centroid(kit, name, kind, size, devices, source):
     columns = len(rows[0])
     cell.devices.append(Device("MDE", kind, (source, source, source, rail), w, l, m=2 * len(rows), dummy=True))
     cell.devices.append(Device("MDR", kind, (rail, rail, rail, rail), w, l, m=2 * (2 * columns + 2), dummy=True))
-    cell.notes.append(f"{name}: {kind} array of {2 * columns} units in two rows, common centroid, "
-                      f"dummy fingers at both row ends and dummy rows above and below, inside a "
-                      f"{'p-tap' if ring == 'p' else 'n-tap'} guard ring")
+    cell.notes.append(f"{name}: {kind} array of {len(rows) * columns} units in {len(rows)} rows, common centroid, "
+                      f"dummy fingers at both row ends and dummy rows above and below, inside "
+                      f"{'a p-tap' if ring == 'p' else 'an n-tap'} guard ring")
     cell.units = array.units
     return cell
 

@@ -5,8 +5,8 @@ from .shapes import guard_ring, tap_strip, thick_oxide, via_stack
 
 
 class Array:
-    """Rows of two-finger units with end dummies, dummy rows above and below, channels of met2 tracks
-    between rows, and one met3 bus for each net at the right."""
+    """Rows of two-finger units with end dummies, dummy rows above and below, channels of m2 tracks
+    between rows, and one m3 bus for each net at the right."""
 
     def __init__(self, drawing, kind, w, l, rows, gates, drains, source, rail):
         kit = drawing.kit
@@ -37,7 +37,7 @@ class Array:
         first_source = kit.SD + self.l + kit.SD // 2
         x_right = first_source + self.columns * self.pitch + kit.SD + self.l + kit.SD // 2
         params = {"w": self.w, "l": self.l}
-        terminals = []  # (x, y of the met1 end, net, "down" or "up", row)
+        terminals = []  # (x, y of the m1 end, net, "down" or "up", row)
         tracks = {}  # (row, net, "low" or "high") -> y
         buses_order = []
 
@@ -117,7 +117,7 @@ class Array:
         xs_sorted = sorted(set(int(x) for x in xs))
         ys_sorted = sorted(set(int(y) for y in ys))
 
-        # met1 strips from each terminal to its track, with a via
+        # m1 strips from each terminal to its track, with a via
         ends = {}
         for x, y, net, direction, row in terminals:
             track = tracks[row, net, "low" if direction == "down" else "high"]
@@ -131,7 +131,7 @@ class Array:
             low, high = ends.get(key, (x, x))
             ends[key] = (min(low, x), max(high, x))
 
-        # met2 tracks from the first terminal to the bus
+        # m2 tracks from the first terminal to the bus
         for (row, net, side), y in tracks.items():
             direction = "down" if side == "low" else "up"
             left, _right = ends.get((row, net, direction), (bus_x[net], bus_x[net]))

@@ -1,13 +1,13 @@
-"""Block-level routing: met3 risers and met4 trunks"""
+"""Block-level routing: m3 risers and m4 trunks"""
 
 TRUNK = 400
 TRUNK_PITCH = 1000
 
 
 def trunks(drawing, pins, order, base):
-    """Join pins in met4, one horizontal trunk a net.
+    """Join pins in m4, one horizontal trunk a net.
 
-    pins maps a net to (x, y) points where a vertical met3 bus ends; each bus is raised to its trunk.
+    pins maps a net to (x, y) points where a vertical m3 bus ends; each bus is raised to its trunk.
     order lists the nets from the lowest trunk up. Returns {net: (y, x0, x1)}."""
     kit = drawing.kit
     half = kit.VIA_CUTS["v3"] // 2

@@ -60,6 +60,8 @@ make signoff KIT=ihp-sg13g2     # or: signoff run signoff/column_sg13g2.toml
 
 Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which holds every part of the column that is not built or not met yet.
 
+Two more configurations of each kit serve studies outside CI. `signoff/crossings_KIT.toml` adds the crossings of the specification's ranges as corners, and `signoff/study_KIT.toml` holds the amplifier's operating-point and offset benches, for example `signoff sim signoff/study_sky130.toml amp_offset --samples 40 --corner tt`.
+
 The requirements name the kit's own KLayout LVS deck as the LVS of SG13G2, and `signoff` matches layouts with Magic and netgen. The project therefore also runs the deck under `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs` on every SG13G2 cell with `make klayout-lvs KIT=ihp-sg13g2`, which fails on a mismatch, on a deck that cannot run and on a report that cannot be read.
 
 ## Continuous integration
