@@ -151,7 +151,7 @@ class Array:
 
     def finish(self, ring_kind, ports):
         """Close the cell: guard ring, buses up to the ring's top edge, rail taps, pins and unit labels."""
-        drawing, rules, kit = self.drawing, self.rules, self.kit
+        drawing, kit = self.drawing, self.kit
         inner = drawing.bbox(kit.ARRAY_LAYERS)
         inner = (inner[0] - kit.CLEARANCE, inner[1] - kit.CLEARANCE, inner[2] + kit.CLEARANCE, inner[3] + kit.CLEARANCE)
         outer = guard_ring(drawing, ring_kind, inner)

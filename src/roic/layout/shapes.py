@@ -45,7 +45,11 @@ def tap_strip(drawing, kind, x0, x1, y):
     for layer in kit.TAP_LAYERS:
         drawing.rect(layer, box)
     _contacts(drawing, True, y, x0 + 300, x1 - 300)
-    _implant(drawing, kind, (x0 + kit.TAP_IMPLANT_ENCLOSE, box[1], x1 - kit.TAP_IMPLANT_ENCLOSE, box[3]))
+
+    # implant across the strip only, as the ring's own implant covers its ends
+    implant, enclose = kit.TAP_IMPLANT[kind], kit.TAP_IMPLANT_ENCLOSE
+    if implant:
+        drawing.rect(implant, (x0, box[1] - enclose, x1, box[3] + enclose))
 
 
 def guard_ring(drawing, kind, inner):
