@@ -88,7 +88,7 @@ The four blocks stand side by side, so the cell is much wider than it needs to b
 Results
 -------
 
-The figures come from the ``amp_dc`` and ``amp_swing`` benches with 2 pF on OUT, run at commit 441fe1a with ``signoff sim signoff/column_KIT.toml amp_dc amp_swing --corner CORNER``, on the schematic with ``--schematic`` (pre) and on the netlists that signoff extracted (post). ``signoff run`` in CI prints the same post-layout gains. The offset comes from ``signoff sim signoff/study_KIT.toml amp_offset --samples 40 --corner tt`` on the extracted netlists at the same commit, and the area is signoff's ``amp.area_um2``.
+Every figure below names the command that printed it, so you can repeat it from the project's root after ``make KIT=KIT``. The figures come from the ``amp_dc`` and ``amp_swing`` benches with 2 pF on OUT, run at commit 441fe1a with ``signoff sim signoff/column_KIT.toml amp_dc amp_swing --corner CORNER``, on the schematic with ``--schematic`` (pre) and on the netlists that signoff extracted (post). ``signoff run`` in CI prints the same post-layout gains. The offset comes from ``signoff sim signoff/study_KIT.toml amp_offset --samples 40 --corner tt`` on the extracted netlists at the same commit, and the area is signoff's ``amp.area_um2``.
 
 .. list-table:: amp on both kits, tt, post-layout
    :header-rows: 1
