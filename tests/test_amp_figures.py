@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, SPEC, run_roic
+from conftest import ROOT
 
 STUDIES = {"sky130A": "signoff/study_sky130.toml", "ihp-sg13g2": "signoff/study_sg13g2.toml"}
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -47,12 +47,9 @@ def one_figure(figures, name):
 
 
 @pytest.mark.parametrize("kit", STUDIES)
-def test_ugf_matches_gm_over_cc(kit, tmp_path):
-    # build the kit into the test's own folder
-    build = tmp_path / "build"
-    print(f"building {kit} at N = 2 into {build}")
-    result = run_roic("build", "--kit", kit, "--spec", SPEC, "--split", 2, "--out", build)
-    assert result.returncode == 0, result.stderr
+def test_ugf_matches_gm_over_cc(builds, kit, tmp_path):
+    # point signoff at the session's own build of the kit, never at a stale one under build/
+    build = builds(kit).parents[1]
 
     # run both benches from the project's root, where signoff roots every path
     print(f"running amp_dc and amp_op at tt on the schematic with {STUDIES[kit]}")

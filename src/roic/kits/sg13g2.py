@@ -70,7 +70,16 @@ RULES = {
     "metal_space": 210,  # Mn.b
     "metal_space_wide": 240,  # Mn.e
     "nwell_space_ptap": 620,  # NW.f1
-    "nwell_space_nactiv": 620,  # NW.d1
+    "nwell_enclose_ntap": 620,  # NW.e1, an n-tap inside thick oxide
+    "psd_enclose_gate": 400,  # pSD.i1, a thick-oxide gate
+    "psd_enclose_ptap": 30,  # pSD.c1
+    "tgo_enclose_gate": 340,  # TGO.c
+    "mim_width": 1140,  # MIM.a
+    "m5_enclose_mim": 600,  # MIM.c
+    "mim_enclose_topvia": 360,  # MIM.d
+    "topvia": 420,  # TV1.a
+    "topvia_space": 420,  # TV1.b
+    "tm1_enclose_topvia": 420,  # TV1.d
 }
 
 # Template and routing pitches in nm; SD is the diffusion between gates, with a contact column in the middle
@@ -85,24 +94,27 @@ CLEARANCE = 800
 TAP_GAP = 1400
 
 # Cut sizes and landing pads of a via stack; the pads meet the metals' minimum areas
-VIA_CUTS = {"v1": 190, "v2": 190, "v3": 190, "v4": 190, "tv1": 420}
+VIA_CUTS = {"v1": RULES["via"], "v2": RULES["via"], "v3": RULES["via"], "v4": RULES["via"], "tv1": RULES["topvia"]}
 VIA_PADS = {"m1": 310, "m2": 400, "m3": 400, "m4": 400, "m5": 620, "tm1": 1640}
 
-# Metal1 ends of the gate contacts, above the diffusion top and below its bottom
+# Poly strap and gate contact above the diffusion top, and the Metal1 ends of the gate contacts,
+# above the diffusion top and below its bottom
+STRAP = 170
+GATE_CONTACT = 240
 GATE_UP = 400
 GATE_DOWN = -300
 
 # Taps: the layers of a tap ring or strip, its cuts as (cut, size, space), implants and well
 TAP_LAYERS = ("activ", "m1")
-TAP_CUTS = (("cont", 160, 180),)
+TAP_CUTS = (("cont", RULES["contact"], RULES["contact_space"]),)
 TAP_IMPLANT = {"p": "psd", "n": None}
 TAP_IMPLANT_ENCLOSE = 100
 WELL = "nwell"
-WELL_ENCLOSE = 620  # NW.e1, an n-tap inside thick oxide
+WELL_ENCLOSE = RULES["nwell_enclose_ntap"]
 
 # Source and drain implant over a row of devices, and the thick-oxide marker over a cell.
-# N+ is the default doping, so an NMOS row needs no implant; pSD keeps 0.4 um from a thick-oxide gate (pSD.i1).
-ROW_IMPLANT = {"nmos": None, "pmos": ("psd", 400)}
+# N+ is the default doping, so an NMOS row needs no implant.
+ROW_IMPLANT = {"nmos": None, "pmos": ("psd", RULES["psd_enclose_gate"])}
 THICK_OXIDE = ("tgo", 400)
 
 # Layers that bound the devices and wiring of an array, for the ring clearance
@@ -114,12 +126,12 @@ MIM = {
     "bottom": "m5",
     "top": "tm1",
     "via": "tv1",
-    "via_size": 420,
-    "via_pitch": 840,
-    "via_margin": 770,
-    "bottom_enclose": 600,
+    "via_size": RULES["topvia"],
+    "via_pitch": RULES["topvia"] + RULES["topvia_space"],
+    "via_margin": 350 + RULES["tm1_enclose_topvia"],
+    "bottom_enclose": RULES["m5_enclose_mim"],
     "top_inset": 350,
-    "min_width": 1140,
+    "min_width": RULES["mim_width"],
 }
 
 
@@ -135,6 +147,11 @@ PITCH_CHECKS = [
     ("met3_space", VIA_PADS["m3"] // 2 + BUS // 2 + RULES["metal_space_wide"], BUS_PITCH),
     ("tap_enclose_contact", RULES["contact"] + 2 * RULES["activ_enclose_contact"], RING),
     ("nwell_space_ptap", RULES["nwell_space_ptap"], CLEARANCE),
+    ("poly_to_activ", RULES["poly_to_activ"], STRAP),
+    ("poly_contact_to_activ", RULES["poly_contact_to_activ"], GATE_CONTACT),
+    ("psd_enclose_ptap", RULES["psd_enclose_ptap"], TAP_IMPLANT_ENCLOSE),
+    ("tgo_enclose_gate", RULES["tgo_enclose_gate"], THICK_OXIDE[1]),
+    ("mim_enclose_topvia", RULES["mim_enclose_topvia"], MIM["via_margin"]),
 ]
 if pitch_problems(PITCH_CHECKS):
     raise ImportError(f"sg13g2 pitches break kit rules: {pitch_problems(PITCH_CHECKS)}")
@@ -174,9 +191,9 @@ def mos_unit(w, l):
     drain = SD + l
     boxes = [("activ", (-SD // 2, 0, pitch + SD // 2, w))]
     for left in (SD // 2, SD + l + SD // 2):
-        boxes.append(("poly", (left, -RULES["poly_endcap"], left + l, w + 170)))
-    boxes.append(("poly", (SD // 2, w + 170, SD + l + SD // 2 + l, w + 470)))
-    boxes += _gate_contact(drain, w + 240)
+        boxes.append(("poly", (left, -RULES["poly_endcap"], left + l, w + STRAP)))
+    boxes.append(("poly", (SD // 2, w + STRAP, SD + l + SD // 2 + l, w + GATE_CONTACT + RULES["contact"] + RULES["poly_enclose_contact"])))
+    boxes += _gate_contact(drain, w + GATE_CONTACT)
     for x in (0, drain, pitch):
         boxes += _column(x, w)
     return boxes

@@ -96,7 +96,7 @@ CLEARANCE = 700
 TAP_GAP = 1400
 
 # Cut sizes and landing pads of a via stack
-VIA_CUTS = {"mcon": 170, "v1": 150, "v2": 200, "v3": 200}
+VIA_CUTS = {"mcon": RULES["mcon"], "v1": RULES["via1"], "v2": RULES["via2"], "v3": RULES["via3"]}
 VIA_PADS = {"li": 330, "m1": 320, "m2": 370, "m3": 500, "m4": 500}
 
 # met1 ends of the gate contacts, above the diffusion top and below its bottom
@@ -105,15 +105,15 @@ GATE_DOWN = -370
 
 # Taps: the layers of a tap ring or strip, its cuts as (cut, size, space), implants and well
 TAP_LAYERS = ("tap", "li", "m1")
-TAP_CUTS = (("licon", 170, 170), ("mcon", 170, 190))
+TAP_CUTS = (("licon", RULES["contact"], RULES["contact_space"]), ("mcon", RULES["mcon"], RULES["mcon_space"]))
 TAP_IMPLANT = {"p": "psdm", "n": "nsdm"}
-TAP_IMPLANT_ENCLOSE = 125
+TAP_IMPLANT_ENCLOSE = RULES["implant_enclose"]
 WELL = "nwell"
-WELL_ENCLOSE = 330
+WELL_ENCLOSE = RULES["nwell_enclose_ntap"]
 
 # Source and drain implant over a row of devices, and the thick-oxide marker over a cell
-ROW_IMPLANT = {"nmos": ("nsdm", 125), "pmos": ("psdm", 125)}
-THICK_OXIDE = ("hvi", 300)
+ROW_IMPLANT = {"nmos": ("nsdm", RULES["implant_enclose"]), "pmos": ("psdm", RULES["implant_enclose"])}
+THICK_OXIDE = ("hvi", RULES["hvi_enclose"])
 
 # Layers that bound the devices and wiring of an array, for the ring clearance
 ARRAY_LAYERS = ("diff", "poly", "li", "m1", "m2", "m3")
@@ -124,12 +124,12 @@ MIM = {
     "bottom": "m3",
     "top": "m4",
     "via": "v3",
-    "via_size": 200,
+    "via_size": RULES["via3"],
     "via_pitch": 800,
-    "via_margin": 140,
-    "bottom_enclose": 140,
+    "via_margin": RULES["capm_enclose_via3"],
+    "bottom_enclose": RULES["met3_enclose_capm"],
     "top_inset": 0,
-    "min_width": 1000,
+    "min_width": RULES["capm_width"],
 }
 
 
