@@ -209,4 +209,4 @@ After extraction the reference integration lags by 5 to 17 percent more than the
 Cost
 ----
 
-One ``integrate`` run simulates both integrators over 16 us. On the schematic, ``signoff sim signoff/column_KIT.toml integrate --schematic --corner tt -j 1`` took 10.9 s on SKY130 and 22.4 s on SG13G2 from start to end. On the extracted netlists the ngspice run alone took 143 s on SKY130 and 180 s on SG13G2, because every finger becomes its own device and the sixteen ``switch_line`` cells dominate. These times were taken on a machine that other jobs shared (load average about 4.5 on 8 cores), so they are upper bounds.
+One ``integrate`` run simulates both integrators over 16 us. On the schematic, ``signoff sim signoff/column_KIT.toml integrate --schematic --corner tt -j 1`` took 10.9 s on SKY130 and 22.4 s on SG13G2 from start to end. On the extracted netlists the ngspice run alone took 143 s on SKY130 and 180 s on SG13G2, because every finger becomes its own device. The extracted deck holds 820 devices in each integrator and 96 in each of the sixteen ``switch_line`` cells, where the schematic uses multipliers. These times were taken on a machine that other jobs shared (load average about 4.5 on 8 cores), so they are upper bounds.
