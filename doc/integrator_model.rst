@@ -103,7 +103,7 @@ The ratio of slope to lag is the w_u that the model needs, and C_INT comes from 
 Swings against the hand model
 -----------------------------
 
-The figures below come from ``signoff sim signoff/study_KIT.toml integrate cint_ratio --schematic --corner tt -j 2`` at commit 6b7eef5, which runs the bench once with R_S = R_CDS = 145 kOhm and once with R_CDS = 150 kOhm. ``tests/test_integrate.py`` makes the same run. The hand value is ``Row.swings()`` with R_ON, w_u and C_INT of that run, and equation (2) is ``Row.plain()`` with the same C_INT (2.873 pF on SKY130, 2.967 pF on SG13G2).
+The figures below come from ``signoff sim signoff/study_KIT.toml integrate cint_ratio --schematic --corner tt -j 2`` at commit 70dca54, which runs the bench once with R_S = R_CDS = 145 kOhm and once with R_CDS = 150 kOhm. ``tests/test_integrate.py`` makes the same run. The hand value is ``Row.swings()`` with R_ON, w_u and C_INT of that run, and equation (2) is ``Row.plain()`` with the same C_INT (2.873 pF on SKY130, 2.967 pF on SG13G2).
 
 .. list-table:: Swings at tt, schematic
    :header-rows: 1
@@ -116,37 +116,37 @@ The figures below come from ``signoff sim signoff/study_KIT.toml integrate cint_
    * - V_REF, R_CDS = 145 kOhm (V)
      - 0.6693
      - 0.8038
-     - 0.6409
+     - 0.6412
      - 0.7483
    * - V_SIG, R_S = 145 kOhm (V)
      - 0.6343
      - 0.6160
-     - 0.5934
+     - 0.5954
      - 0.5771
    * - V_REF/V_SIG - 1 (within 1 percent)
      - +5.5 %
      - +30.5 %
-     - +8.0 %
+     - +7.7 %
      - +29.7 %
    * - V_SIG - V_REF, R_CDS = 150 kOhm (mV)
      - 553.9
      - 329.8
-     - 479.1
+     - 481.0
      - 219.4
    * - hand value (mV, within 3 percent)
      - 591.6 (-6.4 %)
      - 574.6 (-42.6 %)
-     - 533.7 (-10.2 %)
+     - 535.7 (-10.2 %)
      - 517.6 (-57.6 %)
    * - equation (2) (mV, within 25 percent)
      - 1056.3 (-47.6 %)
      - 1056.3 (-68.8 %)
-     - 1022.9 (-53.2 %)
+     - 1022.9 (-53.0 %)
      - 1022.9 (-78.6 %)
    * - w_u from slope and lag (MHz)
      - 1.450
      - 1.358
-     - 1.202
+     - 1.212
      - 1.128
    * - R_ON of the S line switch (ohm)
      - 150.1
@@ -156,12 +156,12 @@ The figures below come from ``signoff sim signoff/study_KIT.toml integrate cint_
 
 None of the twelve cases meets its limit, and each stays in ``tests/test_integrate.py`` as a strict expected failure with its figure. Two effects account for them.
 
-- The line switches leave charge on the summing node as they open at the end of each integration. With R_CDS = 150 kOhm the reference current is zero, yet V_REF is 80.4 mV at N = 2 and 286.2 mV at N = 8 on SKY130 (114.0 mV and 356.7 mV on SG13G2), which is about 110 fC on C2. The same charge lands on C1 + C2 in the signal integration, so it adds (N - 1)·Q/C_INT to V_REF - V_SIG. LINE_B and LINE_C carry no capacitance in the bench, so the line side of their switches cannot take its share of the channel charge. The ``switch_charge`` row holds the line side with a source and does not see this case.
+- The line switches leave charge on the summing node as they open at the end of each integration. With R_CDS = 150 kOhm the reference current is zero, yet V_REF is 80.4 mV at N = 2 and 286.2 mV at N = 8 on SKY130 (114.1 mV and 356.7 mV on SG13G2), which is about 110 fC on C2. The same charge lands on C1 + C2 in the signal integration, so it adds (N - 1)·Q/C_INT to V_REF - V_SIG. LINE_B and LINE_C carry no capacitance in the bench, so the line side of their switches cannot take its share of the channel charge. The ``switch_charge`` row holds the line side with a source and does not see this case.
 - The amplifier of the integrator has w_u of 1.1 to 1.45 MHz, against the 4 MHz that the architecture assumed. G/(C_F·w_u) is then about 0.77, and every swing is near 0.56 of equation (2), so equation (2) alone cannot come within 25 percent.
 
-The model itself holds once the fixed charge is taken out. V_SIG less V_REF/N of the zero-current run is 0.5941 V and 0.5803 V on SKY130 at N = 2 and 8, and 0.5365 V and 0.5325 V on SG13G2, which is 0.4, 1.0, 0.5 and 2.9 percent above the hand values.
+The model itself holds once the fixed charge is taken out. V_SIG less V_REF/N of the zero-current run is 0.5941 V and 0.5803 V on SKY130 at N = 2 and 8, and 0.5384 V and 0.5325 V on SG13G2, which is 0.4, 1.0, 0.5 and 2.9 percent above the hand values.
 
-The Miller split itself works. The lag of the summing node is 8.2 mV in both integrations at N = 2 on SKY130, where a fixed amplifier would have twice the lag in the reference integration. The measured w_u of the reference integration is 1.98 times that of the signal integration at N = 2 and 7.67 times at N = 8, against 2.01 and 8.60 from the unit counts, so the reference integration lags by 0.7 and 1.9 percent more than the signal integration on SKY130 (0.9 and 4.7 percent on SG13G2). At N = 8 the two units of CM2 are small beside the fixed capacitance between OUT and X.
+The Miller split itself works. The lag of the summing node is 8.2 mV in both integrations at N = 2 on SKY130, where a fixed amplifier would have twice the lag in the reference integration. The measured w_u of the reference integration on SKY130 is 1.98 times that of the signal integration at N = 2 and 7.67 times at N = 8, against 2.01 and 8.60 from the unit counts, so the reference integration lags by 0.7 and 1.9 percent more than the signal integration on SKY130 (1.3 and 4.7 percent on SG13G2, where N = 2 has no trim unit). At N = 8 the two units of CM2 are small beside the fixed capacitance between OUT and X.
 
 The reset before the signal integration has not fully settled when PHI_RST falls. On SG13G2 at N = 8, SUM is 2.0 mV lower 20 ns before that edge after a V_REF of 0.75 V than after one of 0.36 V, which is why the bench takes every lag against VCOM.
 
