@@ -168,7 +168,7 @@ The reset before the signal integration has not fully settled when PHI_RST falls
 Post-layout
 -----------
 
-Both column configurations print ``integrate_ref_nN``, ``integrate_sig_nN`` and ``integrate_ratio_nN`` on the extracted netlists at tt, as stretch rows. The figures below come from ``signoff sim signoff/column_KIT.toml integrate --corner tt`` with the rows of commit fec6520, and the lags and slopes are read from the run log.
+Both column configurations print ``integrate_ref_nN``, ``integrate_sig_nN`` and ``integrate_ratio_nN`` on the extracted netlists at tt, as stretch rows. The figures below come from ``signoff sim signoff/column_KIT.toml integrate --corner tt -j 1`` at commit 2c1edc3, and the lags and slopes are read from the run log.
 
 .. list-table:: Swings at tt, extracted, R_S = R_CDS = 145 kOhm
    :header-rows: 1
@@ -180,33 +180,33 @@ Both column configurations print ``integrate_ref_nN``, ``integrate_sig_nN`` and 
      - SG13G2 N = 8
    * - V_REF (V)
      - 0.6695
-     - 0.7383
-     - 0.6252
-     - 0.6466
+     - 0.7385
+     - 0.6246
+     - 0.6467
    * - V_SIG (V)
-     - 0.6184
-     - 0.6028
-     - 0.5867
-     - 0.5684
+     - 0.6183
+     - 0.6029
+     - 0.5864
+     - 0.5680
    * - V_REF/V_SIG - 1
      - +8.3 %
      - +22.5 %
-     - +6.6 %
+     - +6.5 %
      - +13.8 %
    * - lag of SUM, reference / signal (mV)
      - 8.72 / 8.29
      - 10.07 / 8.58
-     - 9.49 / 8.91
-     - 10.68 / 9.24
+     - 9.50 / 8.90
+     - 10.68 / 9.23
    * - w_u of the reference over w_u of the signal integration
      - 1.81
      - 5.42
-     - 1.76
-     - 5.35
+     - 1.75
+     - 5.34
 
 After extraction the reference integration lags by 5 to 17 percent more than the signal integration. The wiring adds capacitance between OUT and X that stays connected when PHI_MIL opens, and at N = 8 it is comparable with the two units of CM2, so w_u of the reference integration is 5.4 times that of the signal integration instead of 8.6. This lowers V_REF, which hides part of the fixed charge in the ratio at N = 8.
 
 Cost
 ----
 
-One ``integrate`` run simulates both integrators over 16 us. On the schematic, ``signoff sim signoff/column_KIT.toml integrate --schematic --corner tt -j 1`` took 10.9 s on SKY130 and 22.4 s on SG13G2 from start to end. On the extracted netlists the ngspice run alone took 143 s on SKY130 and 180 s on SG13G2, because every finger becomes its own device. The extracted deck holds 820 devices in each integrator and 96 in each of the sixteen ``switch_line`` cells, where the schematic uses multipliers. These times were taken on a machine that other jobs shared (load average about 4.5 on 8 cores), so they are upper bounds.
+One ``integrate`` run simulates both integrators over 16 us. On the schematic, ``signoff sim signoff/column_KIT.toml integrate --schematic --corner tt -j 1`` took 10.9 s on SKY130 and 22.4 s on SG13G2 from start to end. On the extracted netlists the same command without ``--schematic`` took 145 s on SKY130 and 168 s on SG13G2, of which the ngspice run took 123 s and 151 s and the extraction the rest, because every finger becomes its own device. The extracted deck holds 820 devices in each integrator and 96 in each of the sixteen ``switch_line`` cells, where the schematic uses multipliers. These times were taken on a machine that other jobs shared (load average 3.5 to 4.5 on 8 cores), so they are upper bounds.
