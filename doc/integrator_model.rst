@@ -209,4 +209,4 @@ After extraction the reference integration lags by 5 to 17 percent more than the
 Cost
 ----
 
-One ``integrate`` run simulates both integrators over 16 us. On the schematic, ``signoff sim signoff/column_KIT.toml integrate --schematic --corner tt -j 1`` took 10.9 s on SKY130 and 22.4 s on SG13G2 from start to end. On the extracted netlists the same command without ``--schematic`` took 145 s on SKY130 and 168 s on SG13G2, of which the ngspice run took 123 s and 151 s and the extraction the rest, because every finger becomes its own device. The extracted deck holds 820 devices in each integrator and 96 in each of the sixteen ``switch_line`` cells, where the schematic uses multipliers. These times were taken on a machine that other jobs shared (load average 3.5 to 4.5 on 8 cores), so they are upper bounds.
+One ``integrate`` run simulates both integrators over 16 us. At commit 0afa89c, ``signoff sim signoff/column_KIT.toml integrate --schematic --corner tt -j 1`` took 9.3 s on SKY130 and 20.1 s on SG13G2 from start to end. On the extracted netlists the same command without ``--schematic`` took 145 s on SKY130 and 168 s on SG13G2 at commit 2c1edc3, of which ngspice took 123 s and 151 s and extraction the rest. The extracted run is slow because every finger becomes its own device, so the deck holds 820 devices in each integrator and 96 in each of the sixteen ``switch_line`` cells, where the schematic uses multipliers. These times were taken on a machine that other jobs shared (load average 3.5 to 4.5 on 8 cores), so they are upper bounds.
