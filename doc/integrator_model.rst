@@ -30,7 +30,7 @@ The terms are not expanded to first order, because G/(C_F·w_u) is about 0.77 on
      - Table I with a 4 MHz amplifier, signal integration
    * - switch on-resistance
      - ``integration_current(..., switch=R_ON)``
-     - 0.1 percent of I_INT per 150 ohm at R_S = 145 kOhm
+     - 0.2 percent of I_INT per 150 ohm at R_S = 145 kOhm
    * - ramp lag G/(C_F·w_u)
      - ``ramp_lag``
      - 0.2653 (20 uS, 3 pF)
@@ -156,7 +156,7 @@ The figures below come from ``signoff sim signoff/study_KIT.toml integrate cint_
 
 None of the twelve cases meets its limit, and each stays in ``tests/test_integrate.py`` as a strict expected failure with its figure. Two effects account for them.
 
-- The line switches leave charge on the summing node as they open at the end of each integration. With R_CDS = 150 kOhm the reference current is zero, yet V_REF is 80.4 mV at N = 2 and 286.2 mV at N = 8 on SKY130 (114.1 mV and 356.7 mV on SG13G2), which is about 110 fC on C2. The same charge lands on C1 + C2 in the signal integration, so it adds (N - 1)·Q/C_INT to V_REF - V_SIG. LINE_B and LINE_C carry no capacitance in the bench, so the line side of their switches cannot take its share of the channel charge. The ``switch_charge`` row holds the line side with a source and does not see this case.
+- The line switches leave charge on the summing node as they open at the end of each integration. With R_CDS = 150 kOhm the reference current is zero, yet V_REF is 80.4 mV at N = 2 and 286.2 mV at N = 8 on SKY130 (114.1 mV and 356.7 mV on SG13G2), which is 103 to 169 fC on C2. The same charge lands on C1 + C2 in the signal integration, so it adds (N - 1)·Q/C_INT to V_REF - V_SIG. LINE_B and LINE_C carry no capacitance in the bench, so the line side of their switches cannot take its share of the channel charge. The ``switch_charge`` row holds the line side with a source and does not see this case.
 - The amplifier of the integrator has w_u of 1.1 to 1.45 MHz, against the 4 MHz that the architecture assumed. G/(C_F·w_u) is then about 0.77, and every swing is near 0.56 of equation (2), so equation (2) alone cannot come within 25 percent.
 
 The model itself holds once the fixed charge is taken out. V_SIG less V_REF/N of the zero-current run is 0.5941 V and 0.5803 V on SKY130 at N = 2 and 8, and 0.5384 V and 0.5325 V on SG13G2, which is 0.4, 1.0, 0.5 and 2.9 percent above the hand values.

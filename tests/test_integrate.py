@@ -12,7 +12,7 @@ SPLITS = (2, 8)
 CINT_ORDER = (1, 2, 4, 8)
 
 # cases that miss, with the figures of signoff sim on the schematic at tt
-INJECTION = "the line switches leave about 100 fC on SUM at the end of each integration, on C2 alone in the reference"
+INJECTION = "the line switches leave 100 to 170 fC on SUM at the end of each integration, on C2 alone in the reference"
 SLOW = "w_u of 1.1 to 1.45 MHz makes G/(C_F w_u) about 0.75, not the 0.27 of a 4 MHz amplifier"
 MISSES = {
     ("ratio", "sky130A", 2): f"V_REF 0.669 V against V_SIG 0.634 V, +5.5 percent: {INJECTION}",
