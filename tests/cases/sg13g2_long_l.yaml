@@ -9,6 +9,7 @@ operating_point:
   hold_pf: 2.0
   bolometer_kohm: 150.0
   radiated_kohm: 145.0
+  line_pf: 2.0
 amp:
   sky130A:
     bias_mirror:

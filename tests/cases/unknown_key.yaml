@@ -11,6 +11,7 @@ operating_point:
   hold_pf: 2.0
   bolometer_kohm: 150.0
   radiated_kohm: 145.0
+  line_pf: 2.0
 
 # Two-stage Miller amplifier. A unit is a two-finger device, finger_w and l are in um,
 # and units fill the given number of rows in a common-centroid array.
