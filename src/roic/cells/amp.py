@@ -21,9 +21,10 @@ def amp(kit, name, size, sections, parts=None, switched=False, trim=None):
     parts = parts or {}
     bias = parts.get("current_mirror") or current_mirror(kit, "current_mirror", "nmos", size["bias_mirror"])
     pair = parts.get("diff_pair") or diff_pair(kit, "diff_pair", size["input_pair"])
-    load = current_mirror(kit, "load_mirror", "pmos", size["load_mirror"])
+    load = parts.get("load_mirror") or current_mirror(kit, "load_mirror", "pmos", size["load_mirror"])
     stage = size["output_stage"]
-    driver = common_centroid(kit, "output_stage", "pmos", stage, [("M6", stage["units"], "OUT", "X")], "VDDA")
+    driver = parts.get("output_stage") or \
+        common_centroid(kit, "output_stage", "pmos", stage, [("M6", stage["units"], "OUT", "X")], "VDDA")
 
     ports = PORTS + ["X", "X1"] if switched else PORTS
     cell = Cell(name, ports)

@@ -242,6 +242,8 @@ def integrator_cells(kit, spec, parts):
     """amp_nN, switch_park and integrator_nN for every N, sharing the primitives in parts."""
     made = {"switch_park": park_switch(kit, spec)}
     shared = {"current_mirror": parts["current_mirror"], "diff_pair": parts["diff_pair"]}
+    shared |= {child.name: child for _instance, child, _nets in parts["amp"].instances
+               if child.name in ("load_mirror", "output_stage")}
     for split in (1, 2, 4, 8):
         made[f"amp_n{split}"] = integrator_amp(kit, spec, split, shared)
     blocks = parts | made

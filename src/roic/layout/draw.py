@@ -72,13 +72,21 @@ class Drawing:
         boxes = [box for layer in (layers or [None]) for box in self.shapes(layer)]
         for element in self.design.instances.values():
             child = self.children[element.cellname]
-            x0, y0, x1, y1 = child.bbox(layers)
+            x0, y0, x1, y1 = child.placed_bbox(layers)
             corners = np.dot(np.array([[x0, y0], [x1, y1]]), transform.Mt(element.transform).T) + element.xy
             boxes.append((*corners.min(axis=0), *corners.max(axis=0)))
         if not boxes:
             raise LayoutError(f"{self.name} holds no shapes")
         boxes = np.array(boxes)
         return (int(boxes[:, 0].min()), int(boxes[:, 1].min()), int(boxes[:, 2].max()), int(boxes[:, 3].max()))
+
+    def placed_bbox(self, layers=None):
+        """bbox of a drawing that is placed in another, worked out once, as a placed drawing is complete."""
+        key = tuple(layers or ())
+        found = self.__dict__.setdefault("_placed_boxes", {})
+        if key not in found:
+            found[key] = self.bbox(layers)
+        return found[key]
 
     # Export
     def to_klayout(self, layout, made=None):
