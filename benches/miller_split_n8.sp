@@ -1,4 +1,4 @@
-miller_split_n8: CM1/CM2 of integrator_n8 against (N - 1) k, from the open-loop gain with and without CM1
+miller_split_n8: CM1/CM2 of integrator_n8 against N k - 1, from the open-loop gain with and without CM1
 * Between the dominant pole and the unity-gain frequency the open-loop gain is gm1/(w C_M), so the gain with
 * PHI_MIL low over the gain with PHI_MIL high is (CM1 + CM2)/CM2 with every stray on X counted.
 * One split per deck, because the SG13G2 operating point of more copies does not converge.
@@ -22,9 +22,9 @@ CB SB 0 1
 .control
 set num_threads=1
 ac lin 1 100k 100k
-* the ratio of the gains less one is CM1/CM2, and its error is taken against (N - 1) k of the hand model
+* the ratio of the gains less one is CM1/CM2, and its error is taken against N k - 1 of the hand model
 let ratio = mag(v(OB))/mag(v(OA)) - 1
-let error_pct = 100*(ratio/7.604938 - 1)
+let error_pct = 100*(ratio/7.691358 - 1)
 print ratio error_pct
 .endc
 .end

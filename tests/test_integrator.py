@@ -110,9 +110,9 @@ def test_miller_sections_are_trimmed(builds, kit, split):
     if split == 1:
         assert total["CM1"] == 0.0
         return
-    wanted = (split - 1) * HAND_K[split] * total["CM2"] + STRAY_FF[kit][split]
+    wanted = (split * HAND_K[split] - 1) * total["CM2"] + STRAY_FF[kit][split]
     print(f"{kit} N = {split}: CM1 + CMT = {total['CM1']:.1f} fF from the netlist, "
-          f"(N - 1) k CM2 + strays = {wanted:.1f} fF by hand")
+          f"(N k - 1) CM2 + strays = {wanted:.1f} fF by hand")
     assert total["CM1"] == pytest.approx(wanted, rel=0.005)
 
 
@@ -128,7 +128,7 @@ def split_problems(figures):
         if len(values) != 1:
             raise FigureError(f"{len(values)} miller_split_n{split} figures, not 1")
         if abs(values[0]) > SPLIT_LIMIT:
-            problems.append(f"N = {split}: CM1/CM2 {values[0]:+.3f} percent off (N - 1) k")
+            problems.append(f"N = {split}: CM1/CM2 {values[0]:+.3f} percent off N k - 1")
     return problems
 
 
@@ -144,14 +144,14 @@ def test_effective_split_of_the_extracted_cells(builds, kit, tmp_path):
     assert result.returncode == 0, f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}"
     figures = read_figures(out / "spec" / "values.csv")
     for split in (2, 4, 8):
-        print(f"  integrator_n{split}: CM1/CM2 {figures[f'miller_split_n{split}'][0]:+.3f} percent off (N - 1) k")
+        print(f"  integrator_n{split}: CM1/CM2 {figures[f'miller_split_n{split}'][0]:+.3f} percent off N k - 1")
     assert split_problems(figures) == []
 
 
 @pytest.mark.parametrize("error", [-1.01, 1.01])
 def test_split_just_past_the_limit_is_caught(error):
     figures = {"miller_split_n2": [0.0], "miller_split_n4": [error], "miller_split_n8": [0.99]}
-    assert split_problems(figures) == [f"N = 4: CM1/CM2 {error:+.3f} percent off (N - 1) k"]
+    assert split_problems(figures) == [f"N = 4: CM1/CM2 {error:+.3f} percent off N k - 1"]
 
 
 def test_missing_split_figure_fails():
@@ -164,8 +164,8 @@ def test_missing_split_figure_fails():
 @pytest.mark.parametrize("split", (2, 4, 8))
 def test_trim_ratio_matches_the_hand_value(split):
     value = trim_ratio(kits.load("sky130A"), spec.load(SPEC, "sky130A"), split)
-    print(f"N = {split}: (N - 1) k = {value:.5f}, by hand {(split - 1) * HAND_K[split]:.5f}")
-    assert value == pytest.approx((split - 1) * HAND_K[split], rel=1e-9)
+    print(f"N = {split}: N k - 1 = {value:.5f}, by hand {split * HAND_K[split] - 1:.5f}")
+    assert value == pytest.approx(split * HAND_K[split] - 1, rel=1e-9)
 
 
 @pytest.mark.parametrize("kit", KITS)

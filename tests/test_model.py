@@ -5,7 +5,7 @@ import math
 import pytest
 
 from roic.model import (ModelError, Row, check_split, corrected_swing, integration_current, line_charge,
-                        miller_trim, output_swing, ramp_lag, split_ratio)
+                        miller_ratio, miller_trim, output_swing, ramp_lag, split_ratio)
 
 # Table I operating point
 VDET, VCOM = 3.3, 1.65
@@ -58,6 +58,14 @@ def test_terms_of_a_four_megahertz_amplifier():
 
     # an ideal amplifier leaves equation (2) alone
     assert corrected_swing(-0.37931e-6, T_INT, C_INT, 20e-6, math.inf, LINE) == pytest.approx(1.011493, rel=1e-5)
+
+
+@pytest.mark.parametrize("split,ratio", [(2, 1.0246914), (4, 3.1481481), (8, 7.6913580)])
+def test_miller_ratio_is_n_k_less_one(split, ratio):
+    value = miller_ratio(split, 20e-6, 2e-12, 8e-6)
+    print(f"N = {split}: CM1/CM2 = {value:.7f}, by hand {ratio}")
+    assert value == pytest.approx(ratio, abs=1e-7)
+    assert miller_ratio(split, 20e-6, 0.0, 8e-6) == pytest.approx(split - 1)
 
 
 def test_miller_trim_of_the_design_review():

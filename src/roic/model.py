@@ -19,6 +19,14 @@ def miller_trim(split, conductance, line, t_int):
     return (conductance + split * line / t_int) / (conductance + line / t_int)
 
 
+def miller_ratio(split, conductance, line, t_int):
+    """CM1/CM2 of the split Miller capacitor, N k - 1.
+
+    The reference integration has C2 and CM2, the signal integration N C2 and CM1 + CM2, so C_F w_u of the
+    reference integration is k times that of the signal integration when (CM1 + CM2)/CM2 = N k."""
+    return split * miller_trim(split, conductance, line, t_int) - 1
+
+
 def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
         raise ModelError(f"{name} must be a number, not {value!r}")
@@ -133,12 +141,12 @@ class Row:
         return sum(1 / (resistance + self.switch) for resistance in (self.r_b, self.r_c, r_line))
 
     def sections(self):
-        """CM1/CM2, by default (N - 1) k with k from miller_trim at this row's conductance and line."""
+        """CM1/CM2, by default N k - 1 with k from miller_trim at this row's conductance and line."""
         if self.miller is not None:
             return self.miller
         if self.split == 1:
             return 0.0
-        return (self.split - 1) * miller_trim(self.split, self.conductance(self.r_s), self.line, self.t_int)
+        return miller_ratio(self.split, self.conductance(self.r_s), self.line, self.t_int)
 
     def currents(self):
         """I_INT of the reference and the signal integration, equation (1)."""

@@ -7,7 +7,7 @@ from ..layout.draw import Drawing
 from ..layout.mim import unit_capacitance
 from ..layout.route import TRUNK, trunks
 from ..layout.shapes import guard_ring, thick_oxide, via_stack
-from ..model import miller_trim
+from ..model import miller_ratio
 from .amp import amp
 from .capacitors import cint, split_units
 from .switch import switch
@@ -23,11 +23,10 @@ MARGIN = 1000  # nm between a channel of risers and the block it serves
 
 
 def trim_ratio(kit, spec, split):
-    """CM1/CM2 that the Miller capacitor of the integrator at N = split is trimmed to, (N - 1) k."""
+    """CM1/CM2 that the Miller capacitor of the integrator at N = split is trimmed to, N k - 1."""
     point = spec["operating_point"]
     conductance = 3 / (point["bolometer_kohm"] * 1e3)
-    k = miller_trim(split, conductance, point["line_pf"] * 1e-12, point["t_int_us"] * 1e-6)
-    return (split - 1) * k
+    return miller_ratio(split, conductance, point["line_pf"] * 1e-12, point["t_int_us"] * 1e-6)
 
 
 def _unit_length(kit, w, capacitance):
@@ -38,7 +37,7 @@ def _unit_length(kit, w, capacitance):
         (card["area"] * width + 2 * card["perimeter"])
 
 
-# Capacitance in fF at tt that CM1 needs beyond (N - 1) k CM2, for the strays that stay on X when PHI_MIL
+# Capacitance in fF at tt that CM1 needs beyond (N k - 1) CM2, for the strays that stay on X when PHI_MIL
 # opens: the gate-drain capacitance of M6, the OUT-X wiring, and CM1's coupling to X through the floating X1.
 # Measured with the miller_split study bench on the extracted cells before these were added.
 STRAY_FF = {
@@ -50,7 +49,7 @@ STRAY_FF = {
 def trim_unit(kit, spec, split):
     """(w, l, units) of the Miller trim CMT, or None, and CM1/CM2 of the model card figures at tt.
 
-    The trim grows CM1 to (N - 1) k CM2 plus the stray allowance, in an even number of units no larger than
+    The trim grows CM1 to (N k - 1) CM2 plus the stray allowance, in an even number of units no larger than
     a Miller unit. Where a unit this small cannot be drawn, the smallest one is used if it comes closer to
     the target than no trim."""
     miller = spec["amp"][kit.NAME]["miller"]
@@ -220,7 +219,7 @@ def integrator(kit, spec, split, parts):
     feedback = "C2 and C1 through switches on PHI_C1, C1 parked on VCOM by two switches closed while PHI_C1 is low, " \
         "CM1 joined to X by a switch on PHI_MIL" if split_feedback else "C2 alone, C1 empty, the Miller capacitor not split"
     cell.notes.append(f"{name}: amp_n{split} with INP on VCOM, cint_n{split}, reset switch from SUM to FB; {feedback}; "
-                      f"CM1/CM2 = {ratio:.4f} of the model card at tt, for (N - 1) k = {trim_ratio(kit, spec, split):.4f} "
+                      f"CM1/CM2 = {ratio:.4f} of the model card at tt, for N k - 1 = {trim_ratio(kit, spec, split):.4f} "
                       f"with {STRAY_FF[kit.NAME].get(split, 0.0):g} fF of strays; "
                       f"{width:g} x {height:g} um")
     cell.notes += [note for _i, child, _n in cell.instances for note in child.notes]
