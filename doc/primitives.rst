@@ -250,7 +250,7 @@ Checks
 Switch
 ------
 
-Every phase of the integrator, the input unit and the sample and hold goes through one generator, ``switch``: a CMOS transmission gate on the 3.3 V devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 on SKY130, sg13_hv_nmos and sg13_hv_pmos on SG13G2) from A to B. The gate is closed while PHI is high. The cell makes PHI_B with its own inverter, so a control line only has to carry PHI. Three cells are built from it with the sizes in ``specs/column.yaml``: ``switch_line`` for the matched signal and reference pair of the input unit, ``switch_reset`` across C_INT and ``switch_sample`` for the sampling switches of the 2 pF hold capacitors. A fourth, ``switch_park``, has the size of ``switch_reset`` and is closed while PHI is low. Its NMOS gate is on PHI_B and its PMOS gate and clocked PMOS dummies are on PHI, so the integrator parks C1 from PHI_C1 without an inverter of its own.
+Every phase of the integrator, the input unit and the sample and hold goes through one generator, ``switch``: a CMOS transmission gate on the 3.3 V devices (nfet_g5v0d10v5 and pfet_g5v0d10v5 on SKY130, sg13_hv_nmos and sg13_hv_pmos on SG13G2) from A to B. The gate is closed while PHI is high. The cell makes PHI_B with its own inverter, so a control line only has to carry PHI. Three cells are built from it with the sizes in ``specs/column.yaml``: ``switch_line`` for the matched signal and reference pair of the input unit, ``switch_reset`` across C_INT and ``switch_sample`` for the sampling switches of the 2 pF hold capacitors. A fourth, ``switch_park``, has the size of ``switch_reset`` and is closed while PHI is low. Its NMOS gate is on PHI_B, its PMOS gate on PHI and its clocked PMOS dummies on PHI_B, so the integrator parks C1 from PHI_C1 without an inverter of its own.
 
 Design
 ~~~~~~

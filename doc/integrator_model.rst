@@ -1,212 +1,0 @@
-Hand model of the integrator
-============================
-
-``roic.model`` predicts the two held swings of a row, V_REF and V_SIG, from the bolometers and the integrator. It starts from equations (1), (2) and (8) of document 1 and adds the three first-order effects that the transistor integrator shows: the on-resistance of the line switches, the ramp lag of the summing node, and the line charge that leaves with each line. The bench ``integrate`` runs the transistor integrators through one row so that you can compare them with the model.
-
-Equations
----------
-
-The current into the summing node is equation (1), with each bolometer in series with the on-resistance R_ON of its line switch:
-
-.. math::
-
-   I_{INT} = \frac{V_{DD} - V_{COM}}{R_B + R_{ON}} - \frac{V_{COM}}{R_S + R_{ON}} + \frac{V_{DAC} - V_{COM}}{R_C + R_{ON}}
-
-V_DD here is the detector rail VDET (3.3 V). Equation (2) turns the current into the swing of one integration of length T on the feedback capacitor C_F, and equation (8) gives the split, N = 1 + C1/C2. The reference integration has T = T_INT/N and C_F = C2 = C_INT/N, and the signal integration has T = T_INT and C_F = C_INT, so both have the gain T_INT/C_INT.
-
-The amplifier is treated as a single pole at its unity-gain frequency w_u. A ramp of slope S holds the summing node at v_x = -S/w_u behind VCOM. The bolometers, of total conductance G, then return G·v_x for the whole ramp, and the line that leaves at the end takes C_line·v_x with it. The swing of one integration is therefore
-
-.. math::
-
-   V_{OUT} - V_{COM} = \frac{-I_{INT}\,T/C_F}{1 + \dfrac{G}{C_F\,w_u} + \dfrac{C_{line}}{T\,C_F\,w_u}}
-
-The terms are not expanded to first order, because G/(C_F·w_u) is about 0.77 on the built amplifier.
-
-.. list-table:: Terms of one integration
-   :header-rows: 1
-
-   * - Term
-     - Function
-     - Table I with a 4 MHz amplifier, signal integration
-   * - switch on-resistance
-     - ``integration_current(..., switch=R_ON)``
-     - 0.2 percent of I_INT per 150 ohm at R_S = 145 kOhm
-   * - ramp lag G/(C_F·w_u)
-     - ``ramp_lag``
-     - 0.2653 (20 uS, 3 pF)
-   * - line charge C_line/(T·C_F·w_u)
-     - ``line_charge``
-     - 0.0033 (2 pF, 8 us)
-
-In the reference integration only the C2 Miller section is connected, so w_u is (1 + CM1/CM2) times that of the signal integration. Both integrations lose the same fraction when (C_F·w_u) of the reference integration is k times that of the signal integration, with k from ``miller_trim``. That needs CM1/CM2 = N·k - 1. The integrator cells use CM1/CM2 = (N - 1)·k, for which the model gives a reference-to-signal gain ratio of 0.9973 at N = 2 and 0.9957 at N = 8 for the SKY130 amplifier (w_u = 1.45 MHz), against 1.00000 with N·k - 1.
-
-``Row`` holds one row of the column (N, R_S, R_CDS, and the Table I values unless given), and ``Row.swings()`` returns V_REF and V_SIG against VCOM. ``Row.plain()`` returns equations (1) and (2) alone. Every function refuses a resistance of zero or less, an N that is not a power of two, and any input that is not a finite number, with a ``ModelError``.
-
-.. code-block:: python
-
-   from roic.model import Row
-
-   row = Row(2, r_s=145e3, r_cds=150e3, switch=150, unity_gain=9.11e6, c_int=2.873e-12)
-   v_ref, v_sig = row.swings()
-
-Bench ``integrate``
--------------------
-
-``benches/integrate.sp`` runs ``integrator_n2`` and ``integrator_n8`` side by side, each with OUT joined to FB and its own 1 uA bias. Each integrator has R_B from VDET to LINE_B, R_C from CAL_OUT (a source at VCOM, the hardwired code) to LINE_C, and R_S and R_CDS from their lines to ground, with 2 pF on LINE_S and LINE_CDS. Each line has two ``switch_line`` cells, one to the summing node and one to VCOM, because the input unit is not built yet. The hold capacitors are left out, since the charge on the feedback capacitor does not depend on them.
-
-The parameters ``rs`` and ``rcds`` (145 kOhm both by default) can be set with ``--at rs=150k`` or by a row's ``at``. The edges follow the Timing section of the architecture, each at least 20 ns after the one before.
-
-.. list-table:: Edges of one row (t2 = 1 us + T_INT/N, so 5 us at N = 2 and 2 us at N = 8)
-   :header-rows: 1
-
-   * - Time
-     - Edge
-   * - 0
-     - reset, PHI_RST, PHI_MIL and PHI_C1 high, lines B, C and CDS on the summing node, S on VCOM
-   * - 100 ns
-     - PHI_C1 falls
-   * - 1 us
-     - PHI_RST and PHI_MIL fall, reference integration
-   * - t2
-     - lines B, C and CDS leave the summing node, parked on VCOM 5 ns later
-   * - t2 + 20 ns
-     - PHI_MIL rises, sample V_REF
-   * - t2 + 1 us
-     - PHI_RST rises
-   * - t2 + 1.02 us
-     - lines B, C and S leave VCOM, on the summing node 5 ns later
-   * - t2 + 1.1 us
-     - PHI_C1 rises
-   * - t2 + 2 us
-     - PHI_RST falls, signal integration
-   * - t2 + 2 us + T_INT
-     - lines B, C and S leave the summing node, parked 5 ns later, sample V_SIG for 1 us
-
-.. list-table:: Figures, each printed for N = 2 and N = 8 (``_n2``, ``_n8``)
-   :header-rows: 1
-
-   * - Figure
-     - Meaning
-   * - ref_nN_v, sig_nN_v
-     - V_REF and V_SIG against VCOM on OUT, 20 ns before the end of each sample phase
-   * - diff_nN_mv, ratio_error_nN_pct
-     - V_SIG - V_REF, and V_REF/V_SIG - 1 in percent
-   * - ref_lag_nN_mv, sig_lag_nN_mv
-     - SUM against VCOM at three quarters of each integration
-   * - ref_slope_nN_v_us, sig_slope_nN_v_us
-     - slope of OUT over the second half of each integration
-   * - ron_nN_ohm
-     - on-resistance of the S line switch in the signal integration
-
-The ratio of slope to lag is the w_u that the model needs, and C_INT comes from ``cint_ratio`` in the same run, so the hand value uses the capacitors of the netlist it is compared with.
-
-Swings against the hand model
------------------------------
-
-The figures below come from ``signoff sim signoff/study_KIT.toml integrate cint_ratio --schematic --corner tt -j 2`` at commit 70dca54, which runs the bench once with R_S = R_CDS = 145 kOhm and once with R_CDS = 150 kOhm. ``tests/test_integrate.py`` makes the same run. The hand value is ``Row.swings()`` with R_ON, w_u and C_INT of that run, and equation (2) is ``Row.plain()`` with the same C_INT (2.873 pF on SKY130, 2.967 pF on SG13G2).
-
-.. list-table:: Swings at tt, schematic
-   :header-rows: 1
-
-   * - Figure
-     - SKY130 N = 2
-     - SKY130 N = 8
-     - SG13G2 N = 2
-     - SG13G2 N = 8
-   * - V_REF, R_CDS = 145 kOhm (V)
-     - 0.6693
-     - 0.8038
-     - 0.6412
-     - 0.7483
-   * - V_SIG, R_S = 145 kOhm (V)
-     - 0.6343
-     - 0.6160
-     - 0.5954
-     - 0.5771
-   * - V_REF/V_SIG - 1 (within 1 percent)
-     - +5.5 %
-     - +30.5 %
-     - +7.7 %
-     - +29.7 %
-   * - V_SIG - V_REF, R_CDS = 150 kOhm (mV)
-     - 553.9
-     - 329.8
-     - 481.0
-     - 219.4
-   * - hand value (mV, within 3 percent)
-     - 591.6 (-6.4 %)
-     - 574.6 (-42.6 %)
-     - 535.7 (-10.2 %)
-     - 517.6 (-57.6 %)
-   * - equation (2) (mV, within 25 percent)
-     - 1056.3 (-47.6 %)
-     - 1056.3 (-68.8 %)
-     - 1022.9 (-53.0 %)
-     - 1022.9 (-78.6 %)
-   * - w_u from slope and lag (MHz)
-     - 1.450
-     - 1.358
-     - 1.212
-     - 1.128
-   * - R_ON of the S line switch (ohm)
-     - 150.1
-     - 150.1
-     - 119.5
-     - 119.4
-
-None of the twelve cases meets its limit, and each stays in ``tests/test_integrate.py`` as a strict expected failure with its figure. Two effects account for them.
-
-- The line switches leave charge on the summing node as they open at the end of each integration. With R_CDS = 150 kOhm the reference current is zero, yet V_REF is 80.4 mV at N = 2 and 286.2 mV at N = 8 on SKY130 (114.1 mV and 356.7 mV on SG13G2), which is 103 to 169 fC on C2. The same charge lands on C1 + C2 in the signal integration, so it adds (N - 1)·Q/C_INT to V_REF - V_SIG. LINE_B and LINE_C carry no capacitance in the bench, so the line side of their switches cannot take its share of the channel charge. The ``switch_charge`` row holds the line side with a source and does not see this case.
-- The amplifier of the integrator has w_u of 1.1 to 1.45 MHz, against the 4 MHz that the architecture assumed. G/(C_F·w_u) is then about 0.77, and every swing is near 0.56 of equation (2), so equation (2) alone cannot come within 25 percent.
-
-The model itself holds once the fixed charge is taken out. V_SIG less V_REF/N of the zero-current run is 0.5941 V and 0.5803 V on SKY130 at N = 2 and 8, and 0.5384 V and 0.5325 V on SG13G2, which is 0.4, 1.0, 0.5 and 2.9 percent above the hand values.
-
-The Miller split itself works. The lag of the summing node is 8.2 mV in both integrations at N = 2 on SKY130, where a fixed amplifier would have twice the lag in the reference integration. The measured w_u of the reference integration on SKY130 is 1.98 times that of the signal integration at N = 2 and 7.67 times at N = 8, against 2.01 and 8.60 from the unit counts, so the reference integration lags by 0.7 and 1.9 percent more than the signal integration on SKY130 (1.3 and 4.7 percent on SG13G2, where N = 2 has no trim unit). At N = 8 the two units of CM2 are small beside the fixed capacitance between OUT and X.
-
-The reset before the signal integration has not fully settled when PHI_RST falls. On SG13G2 at N = 8, SUM is 2.0 mV lower 20 ns before that edge after a V_REF of 0.75 V than after one of 0.36 V, which is why the bench takes every lag against VCOM.
-
-Post-layout
------------
-
-Both column configurations print ``integrate_ref_nN``, ``integrate_sig_nN`` and ``integrate_ratio_nN`` on the extracted netlists at tt, as stretch rows. The figures below come from ``signoff sim signoff/column_KIT.toml integrate --corner tt -j 1`` at commit 2c1edc3, and the lags and slopes are read from the run log.
-
-.. list-table:: Swings at tt, extracted, R_S = R_CDS = 145 kOhm
-   :header-rows: 1
-
-   * - Figure
-     - SKY130 N = 2
-     - SKY130 N = 8
-     - SG13G2 N = 2
-     - SG13G2 N = 8
-   * - V_REF (V)
-     - 0.6695
-     - 0.7385
-     - 0.6246
-     - 0.6467
-   * - V_SIG (V)
-     - 0.6183
-     - 0.6029
-     - 0.5864
-     - 0.5680
-   * - V_REF/V_SIG - 1
-     - +8.3 %
-     - +22.5 %
-     - +6.5 %
-     - +13.8 %
-   * - lag of SUM, reference / signal (mV)
-     - 8.72 / 8.29
-     - 10.07 / 8.58
-     - 9.50 / 8.90
-     - 10.68 / 9.23
-   * - w_u of the reference over w_u of the signal integration
-     - 1.81
-     - 5.42
-     - 1.75
-     - 5.34
-
-After extraction the reference integration lags by 5 to 17 percent more than the signal integration. The wiring adds capacitance between OUT and X that stays connected when PHI_MIL opens, and at N = 8 it is comparable with the two units of CM2, so w_u of the reference integration is 5.4 times that of the signal integration instead of 8.6. This lowers V_REF, which hides part of the fixed charge in the ratio at N = 8.
-
-Cost
-----
-
-One ``integrate`` run simulates both integrators over 16 us. At commit 0afa89c, ``signoff sim signoff/column_KIT.toml integrate --schematic --corner tt -j 1`` took 9.3 s on SKY130 and 20.1 s on SG13G2 from start to end. On the extracted netlists the same command without ``--schematic`` took 145 s on SKY130 and 168 s on SG13G2 at commit 2c1edc3, of which ngspice took 123 s and 151 s and extraction the rest. The extracted run is slow because every finger becomes its own device, so the deck holds 820 devices in each integrator and 96 in each of the sixteen ``switch_line`` cells, where the schematic uses multipliers. These times were taken on a machine that other jobs shared (load average 3.5 to 4.5 on 8 cores), so they are upper bounds.
