@@ -23,7 +23,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The 20 uS of bolometer load on the summing node makes each integration lose G/(C_F w_u) of its current. The reference ramp is N times steeper, so a fixed 4 MHz amplifier gave a gain ratio of 0.82 at N = 2.
      - high
      - The Miller capacitor is split in the C1:C2 ratio and switched with the feedback capacitor. The Miller capacitor of ``amp`` is a 16-unit MIM array in sections CM1 and CM2 in the C1:C2 unit ratio of the build's N, joined until the integrator switches them (``doc/amp.rst``).
-     - Not built yet. Hand-model gain-ratio test at N = 2 and N = 8 and the cds_residual row, under ``roic:check:hand_model`` and ``column_*:spec:cds_residual``.
+     - ``integrator_n2`` to ``integrator_n8`` switch the CM1 section with PHI_MIL (``doc/integrator.rst``). The hand-model gain-ratio test at N = 2 and N = 8 (``tests/test_integrate.py``) runs and misses on both kits, for example +5.5 percent at N = 2 and +30.5 percent at N = 8 on the SKY130 schematic at commit 70dca54, because the line switches leave 100 to 170 fC on the summing node and the amplifier's w_u is 1.1 to 1.45 MHz rather than 4 MHz. The misses are listed in the test and under ``roic:check:hand_model``. cds_residual is not built yet.
    * - R3
      - cds_residual ran at tt only, while the on-resistance mismatch of the signal and reference switches gives about 3.8 mV sigma at ss_hot.
      - high
@@ -38,12 +38,12 @@ The last column names the test or run that covers each finding. Where that test 
      - The loop bench left out the sampling phases, where an amplifier at 60 deg in the other phases had 33 to 48 deg, and the buffer loops had no row.
      - medium
      - loop_pm covers all five integrator phases at every built N and both buffer loops, and amp_gain covers every amplifier cell.
-     - amp_gain on ``amp`` runs in ``signoff run`` at three corners after extraction on both kits. loop_pm is not built yet, under ``column_*:spec:loop_pm``.
+     - amp_gain on ``amp`` runs in ``signoff run`` at three corners after extraction on both kits. The integrators exist, but the loop bench and loop_pm are not built yet, under ``column_*:spec:loop_pm``.
    * - R6
      - The hand-model ratio check divided 0 by 0 with R_CDS = R_B, and plain equation (2) was off by up to 21 percent from switch resistance alone.
      - medium
      - The ratio is measured with equal currents in both integrations, and the hand value includes switch resistance and ramp lag.
-     - Not built yet, under ``roic:check:hand_model``.
+     - ``roic.model`` carries switch resistance, ramp lag and line charge, and ``tests/test_integrate.py`` measures the ratio with R_S = R_CDS = 145 kOhm. The tests run ``signoff sim signoff/study_KIT.toml integrate cint_ratio --schematic --corner tt`` and miss every limit on both kits at commit 70dca54 (``doc/integrator.rst``), so they stand as listed misses under ``roic:check:hand_model``.
    * - R7
      - I_S = VCOM/R_S is a hyperbola, so an R_S sweep showed 7 percent gain error at 0.6 V and 2.7 V even for an ideal column.
      - medium
@@ -98,7 +98,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The lines leave the summing node while it lags by v_x, so C_line v_x never reaches the feedback capacitor and is divided by C2 in one integration and by C1 + C2 in the other. The gain ratio is 0.997 at N = 2 and 0.982 at N = 8.
      - medium
      - The C2 Miller sections are smaller than the plain ratio by k = (G + N C_line/T_INT)/(G + C_line/T_INT), 1.012 at N = 2 and 1.086 at N = 8, with a trim unit where needed.
-     - Not built yet. Hand-model gain-ratio test at N = 2 and N = 8, under ``roic:check:hand_model``.
+     - The equal-gain condition is CM1/CM2 = N k - 1 (``roic.model.miller_ratio``). The integrators reach it within 0.75 percent on both kits after extraction, strays on X included, with ``signoff sim signoff/study_KIT.toml miller_split_n2 miller_split_n4 miller_split_n8 --corner tt`` at commit ced6720 (``doc/integrator.rst``). The hand-model gain-ratio test still misses, under ``roic:check:hand_model``.
    * - T4
      - The CI table undercounted runs. Each kit makes about 340 runs, which did not fit 60 minutes on 2 cores at the cost first assumed.
      - medium
