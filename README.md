@@ -35,7 +35,7 @@ Everything is written under `build/KIT/nN/` and is never committed.
 | GDS of each cell | `gds/CELL.gds` |
 | build report, naming what was drawn outside laygo2's grids | `report.txt` |
 
-The cells built so far, on both kits, are listed below. Every build writes all of them, and only `amp` changes with N, because its Miller capacitor is split in the C1:C2 ratio.
+The cells built so far, on both kits, are listed below. Every build writes all of them, and only `amp` changes with N, because its Miller capacitor is split in the C1:C2 ratio. `src/roic/model.py` is the hand model of equations (1), (2) and (8) that the integrator is checked against.
 
 | Cell | Contents | Document |
 |---|---|---|
@@ -45,6 +45,7 @@ The cells built so far, on both kits, are listed below. Every build writes all o
 | `chold` | C_RS and C_SS, 8 MIM units of 250 fF each, interleaved | `doc/primitives.rst` |
 | `switch_line`, `switch_reset`, `switch_sample` | transmission gates with half-size dummies and their own inverter | `doc/primitives.rst` |
 | `poly_resistor` | 16-unit poly string of the calibration DAC with dummy ends | `doc/primitives.rst` |
+| `integrator_n1`, `integrator_n2`, `integrator_n4`, `integrator_n8` | `amp_nN` with its Miller capacitor split and trimmed, `cint_nN`, reset, C1, park (`switch_park`) and Miller-section switches | `doc/integrator.rst` |
 
 ## Source folders
 
