@@ -142,3 +142,5 @@ Cost
 ----
 
 One SKY130 run of ``loop`` on the schematic took 82 s of wall time at tt (``time signoff sim signoff/column_sky130.toml loop --schematic --corner tt -j 2``, commit d3d5b02). Most of it goes to reading the models for 23 copies of the integrator with its eight line switches and four sample switches. Before the nodesets and KLU the same deck took 4 min 45 s, nearly all of it in the operating point.
+
+On the extracted netlists the deck is not yet usable. ``signoff sim signoff/column_KIT.toml loop --corner tt -j 2`` at commit 6a5a0fa was stopped after 15 min on both kits. The SKY130 run was still reading its netlist, and the SG13G2 run had fallen back to gmin stepping for its operating point. No post-layout margin, corner, crossing or fault run exists yet, so ``loop_pm`` stays open.
