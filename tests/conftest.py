@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SPEC = ROOT / "specs" / "column.yaml"
 KITS = ("sky130A", "ihp-sg13g2")
+SPLITS = (1, 2, 4, 8)
 
 
 def run_roic(*args, cwd=None, env=None):
@@ -19,20 +20,27 @@ def run_roic(*args, cwd=None, env=None):
 
 
 @pytest.fixture(scope="session")
-def builds(tmp_path_factory):
-    """Builds of the default column at N = 2, one for each kit, made once and shared by the tests that only read them."""
+def split_builds(tmp_path_factory):
+    """Builds of the default column at N = 1, 2, 4 and 8, one command for each kit, made once and shared by the
+    tests that only read them."""
     made = {}
 
-    def build(kit):
+    def build(kit, split):
         if kit not in made:
             out = tmp_path_factory.mktemp(f"default-{kit}") / "build"
-            print(f"building the default column for {kit} into {out}")
-            result = run_roic("build", "--kit", kit, "--spec", SPEC, "--split", 2, "--out", out)
+            print(f"building the default column for {kit} at N = {', '.join(map(str, SPLITS))} into {out}")
+            result = run_roic("build", "--kit", kit, "--spec", SPEC, "--split", *SPLITS, "--out", out)
             assert result.returncode == 0, result.stderr
-            made[kit] = out / kit / "n2"
-        return made[kit]
+            made[kit] = out / kit
+        return made[kit] / f"n{split}"
 
     return build
+
+
+@pytest.fixture(scope="session")
+def builds(split_builds):
+    """The shared build of one kit at N = 2, the default column."""
+    return lambda kit: split_builds(kit, 2)
 
 
 @pytest.fixture(scope="session")
@@ -43,22 +51,3 @@ def default_build(builds):
 @pytest.fixture(scope="session")
 def sg13g2_build(builds):
     return builds("ihp-sg13g2")
-
-
-@pytest.fixture(scope="session")
-def split_builds(builds, tmp_path_factory):
-    """Builds of the default column at any N, one for each kit and N, made once; N = 2 is the shared build."""
-    made = {}
-
-    def build(kit, split):
-        if split == 2:
-            return builds(kit)
-        if (kit, split) not in made:
-            out = tmp_path_factory.mktemp(f"split-{kit}-{split}") / "build"
-            print(f"building the column for {kit} at N = {split} into {out}")
-            result = run_roic("build", "--kit", kit, "--spec", SPEC, "--split", split, "--out", out)
-            assert result.returncode == 0, result.stderr
-            made[kit, split] = out / kit / f"n{split}"
-        return made[kit, split]
-
-    return build

@@ -7,6 +7,7 @@ from conftest import CASES, KITS, SPEC, run_roic
 REFUSALS = [
     ("unknown kit", ["--kit", "nokit", "--spec", SPEC, "--split", "2"], "unknown kit 'nokit'"),
     ("N = 3", ["--kit", "sky130A", "--spec", SPEC, "--split", "3"], "N = 3"),
+    ("N = 3 among good ones", ["--kit", "sky130A", "--spec", SPEC, "--split", "2", "3", "8"], "N = 3"),
     ("N = 16", ["--kit", "sky130A", "--spec", SPEC, "--split", "16"], "N = 16"),
     ("N = 0", ["--kit", "sky130A", "--spec", SPEC, "--split", "0"], "N = 0"),
     ("N not a number", ["--kit", "sky130A", "--spec", SPEC, "--split", "two"], "N = 'two'"),
@@ -50,9 +51,30 @@ def test_default_build_writes_views(builds, kit):
 
 
 @pytest.mark.parametrize("kit", KITS)
-@pytest.mark.parametrize("split", [1, 4, 8])
-def test_every_split_builds(tmp_path, kit, split):
-    print(f"building {kit} at N = {split}")
-    result = run_roic("build", "--kit", kit, "--spec", SPEC, "--split", split, "--out", tmp_path)
+@pytest.mark.parametrize("split", [1, 2, 4, 8])
+def test_every_split_builds(split_builds, kit, split):
+    built = split_builds(kit, split)
+    print(f"reading {built}")
+    assert (built / "gds" / "amp.gds").is_file()
+    assert f"kit {kit}, N = {split}\n" in (built / "report.txt").read_text()
+
+
+def test_one_split_matches_the_shared_build(split_builds, tmp_path):
+    """A build of N = 2 alone, as make runs it, writes the same netlists as the build of all four N."""
+    print("building sky130A at N = 2 alone")
+    result = run_roic("build", "--kit", "sky130A", "--spec", SPEC, "--split", 2, "--out", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / kit / f"n{split}" / "gds" / "amp.gds").is_file()
+    assert sorted(path.name for path in tmp_path.joinpath("sky130A").iterdir()) == ["n2"]
+    alone = tmp_path / "sky130A" / "n2" / "spice"
+    shared = split_builds("sky130A", 2) / "spice"
+    names = sorted(path.name for path in shared.glob("*.spice"))
+    assert names == sorted(path.name for path in alone.glob("*.spice"))
+    for name in names:
+        assert (alone / name).read_text() == (shared / name).read_text(), name
+
+
+def test_amp_changes_with_the_split(split_builds):
+    """The column's amp carries the Miller sections of its N, so each folder holds its own."""
+    texts = {split: (split_builds("sky130A", split) / "spice" / "amp.spice").read_text() for split in (1, 2, 4, 8)}
+    print({split: len(text) for split, text in texts.items()})
+    assert len(set(texts.values())) == 4

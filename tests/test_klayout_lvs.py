@@ -61,10 +61,10 @@ def widen_first_device(path, subcircuit):
 
 @pytest.fixture(scope="module")
 def clean(sg13g2_build, tmp_path_factory):
-    """One run of the stage on every cell of the build."""
+    """One run of the stage on three cells of the build; the KLayout LVS stage of CI runs every cell."""
     runs = tmp_path_factory.mktemp("lvs_clean")
-    print(f"running the deck on every cell of {sg13g2_build}")
-    return run_stage(KIT, sg13g2_build, "--runs", runs), runs
+    print(f"running the deck on {', '.join(CELLS)} of {sg13g2_build}")
+    return run_stage(KIT, sg13g2_build, *CELLS, "--runs", runs), runs
 
 
 @pytest.fixture(scope="module")

@@ -9,7 +9,6 @@ import yaml
 
 from conftest import KITS, ROOT, SPEC
 from roic import kits, spec
-from roic.build import build
 from roic.layout.mim import unit_capacitance
 from roic.spec import SPLITS
 from test_amp_figures import FigureError, read_figures
@@ -19,22 +18,6 @@ STUDIES = {"sky130A": "signoff/study_sky130.toml", "ihp-sg13g2": "signoff/study_
 
 class ArrayError(Exception):
     pass
-
-
-@pytest.fixture(scope="module")
-def split_builds(tmp_path_factory):
-    """Builds of one kit at one N, made once for the module."""
-    made = {}
-
-    def make(kit, split):
-        if (kit, split) not in made:
-            folder = tmp_path_factory.mktemp(f"{kit}-n{split}")
-            print(f"building {kit} at N = {split} into {folder}")
-            build(kits.load(kit), spec.load(SPEC, kit), split, folder)
-            made[kit, split] = folder
-        return made[kit, split]
-
-    return make
 
 
 def mim_arrays(gds, kit):

@@ -20,10 +20,10 @@ make test     # runs the tests
 | Input | Make variable | Command-line option | Values |
 |---|---|---|---|
 | kit | `KIT` | `--kit` | `sky130A` or `ihp-sg13g2` |
-| split ratio N = 1 + C1/C2 | `N` | `--split` | 1, 2, 4 or 8 |
+| split ratio N = 1 + C1/C2 | `N` | `--split` | 1, 2, 4 or 8, or several of them |
 | description | `SPEC` | `--spec` | YAML file, default `specs/column.yaml` |
 
-For example, `make KIT=ihp-sg13g2 N=4` builds the SG13G2 column at N = 4, and `make KIT=sky130A N=4` runs `python -m roic build --kit sky130A --spec specs/column.yaml --split 4`. An unknown kit, any other N, a missing or malformed YAML file, a missing or unknown key, and a value of the wrong type or out of range are refused with a one-line message and a non-zero exit, and nothing is written under `build/`.
+For example, `make KIT=ihp-sg13g2 N=4` builds the SG13G2 column at N = 4, and `make KIT=sky130A N=4` runs `python -m roic build --kit sky130A --spec specs/column.yaml --split 4`. `make N="1 2 4 8"` builds all four split ratios in one command, which draws the cells that do not change with N once; CI builds this way. An unknown kit, any other N, a missing or malformed YAML file, a missing or unknown key, and a value of the wrong type or out of range are refused with a one-line message and a non-zero exit, and nothing is written under `build/`.
 
 ## Outputs
 
