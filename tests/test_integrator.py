@@ -25,7 +25,7 @@ SWITCHES = {
     "C1B": ("FB", "B1", "PHI_C1", "switch_reset"),
     "PKT": ("T1", "VCOM", "PHI_C1", "switch_park"),
     "PKB": ("B1", "VCOM", "PHI_C1", "switch_park"),
-    "MIL": ("X", "X1", "PHI_MIL", "switch_reset"),
+    "MIL": ("XM", "X1", "PHI_MIL", "switch_reset"),
 }
 
 # k of the Miller trim for 20 uS and 2 pF lines over 8 us, worked out by hand
@@ -73,8 +73,13 @@ def test_ports_and_switches(builds, kit, split):
     assert (amp_nets["INP"], amp_nets["INN"]) == ("VCOM", "SUM")
     cint_nets = dict(zip(cells[f"cint_n{split}"][0], found["CINT"][0]))
     assert cint_nets["SUM"] == "SUM" and cint_nets["B2"] == "FB"
+
+    # nulling resistor from the first-stage output X to the Miller node XM, its gate on VSSA
+    amp_lines = instances(cells[f"amp_n{split}"][1])
+    zero = dict(zip(cells["miller_resistor"][0], amp_lines["RZ"][0]))
+    assert (zero["A"], zero["B"], zero["VSSA"]) == ("X", "XM", "VSSA")
     if split > 1:
-        assert (amp_nets["X"], amp_nets["X1"]) == ("X", "X1")
+        assert (amp_nets["XM"], amp_nets["X1"]) == ("XM", "X1")
         assert (cint_nets["T1"], cint_nets["B1"]) == ("T1", "B1")
 
 

@@ -20,4 +20,5 @@ amp:
     input_pair: {finger_w: 0.55, l: 4.5, rows: 2, units: 3}
     load_mirror: {finger_w: 4.0, l: 1.05, rows: 2, units: [2, 2]}
     output_stage: {finger_w: 4.0, l: 1.05, rows: 2, units: 10}
+    miller_resistor: {finger_w: 1.0, l: 4.0, rows: 2, units: 2}
     miller: {unit_w: 10.75, unit_l: 10.75, columns: 2, rows: 2}

@@ -37,6 +37,11 @@ amp:
       l: 1.05
       rows: 2
       units: 10
+    miller_resistor:
+      finger_w: 1.0
+      l: 4.0
+      rows: 2
+      units: 2
     miller:
       unit_w: 10.75
       unit_l: 10.75
@@ -68,6 +73,11 @@ amp:
       l: 0.7
       rows: 2
       units: 10
+    miller_resistor:
+      finger_w: 1.0
+      l: 6.0
+      rows: 2
+      units: 2
     miller:
       unit_w: 13.0
       unit_l: 13.0

@@ -12,10 +12,11 @@ GAP = 2000
 
 
 def amp(kit, name, size, sections, parts=None, switched=False, trim=None):
-    """NMOS input pair on a PMOS mirror, PMOS common-source second stage, Miller capacitor from OUT to X
-    in two sections CM1 and CM2 of sections[0] and sections[1] units, joined at X.
+    """NMOS input pair on a PMOS mirror, PMOS common-source second stage, Miller capacitor from OUT to XM
+    in two sections CM1 and CM2 of sections[0] and sections[1] units, joined at XM, and the nulling resistor MZ,
+    a PMOS in triode with its gate on VSSA, from the first-stage output X to XM.
 
-    If switched is set, CM1 ends on its own port X1 and X is a port, so a switch outside can join them.
+    If switched is set, CM1 ends on its own port X1 and XM is a port, so a switch outside can join them.
     trim is (w, l, units) of a trim capacitor CMT in parallel with CM1, unit sizes in um, or None.
     parts may hold cells already built for the same sizes, so a library writes each primitive once."""
     parts = parts or {}
@@ -25,20 +26,24 @@ def amp(kit, name, size, sections, parts=None, switched=False, trim=None):
     stage = size["output_stage"]
     driver = parts.get("output_stage") or \
         common_centroid(kit, "output_stage", "pmos", stage, [("M6", stage["units"], "OUT", "X")], "VDDA")
+    nulling = size["miller_resistor"]
+    zero = parts.get("miller_resistor") or \
+        common_centroid(kit, "miller_resistor", "pmos", nulling, [("MZ", nulling["units"], "B", "VSSA")], "A")
 
-    ports = PORTS + ["X", "X1"] if switched else PORTS
+    ports = PORTS + ["XM", "X1"] if switched else PORTS
     cell = Cell(name, ports)
     connections = [
         ("BIAS", bias, {"REF": "IBIAS", "OUT1": "TAIL", "OUT2": "OUT", "VSSA": "VSSA"}),
         ("PAIR", pair, {"D1": "D1", "INN": "INN", "D2": "X", "INP": "INP", "TAIL": "TAIL", "VSSA": "VSSA"}),
         ("LOAD", load, {"REF": "D1", "OUT1": "X", "VDDA": "VDDA"}),
         ("DRV", driver, {"OUT": "OUT", "X": "X", "VDDA": "VDDA"}),
+        ("RZ", zero, {"B": "XM", "VSSA": "VSSA", "A": "X", "VDDA": "VDDA"}),
     ]
     miller = size["miller"]
     capacitor = mim_array(kit, f"{name}_miller", miller["unit_w"], miller["unit_l"], miller["columns"], miller["rows"],
                           [("CM1", sections[0], "OUT", "X1"), ("CM2", sections[1], "OUT", "X2")])
-    first = "X1" if switched else "X"
-    cell.instances = connections + [("MILLER", capacitor, {"OUT": "OUT", "X1": first, "X2": "X", "VSSA": "VSSA"})]
+    first = "X1" if switched else "XM"
+    cell.instances = connections + [("MILLER", capacitor, {"OUT": "OUT", "X1": first, "X2": "XM", "VSSA": "VSSA"})]
     if trim:
         w, l, units = trim
         trimmer = mim_array(kit, f"{name}_trim", w, l, 2, units // 2, [("CMT", units, "OUT", "X1")])
@@ -56,7 +61,7 @@ def amp(kit, name, size, sections, parts=None, switched=False, trim=None):
         x += x1 - x0 + GAP
 
     # trunks above the blocks, OUT on top next to the capacitor
-    order = ["VSSA", "VDDA", "IBIAS", "INP", "INN", "TAIL", "D1", "X", "OUT"]
+    order = ["VSSA", "VDDA", "IBIAS", "INP", "INN", "TAIL", "D1", "X", "XM", "OUT"]
     base = max(y for points in pins.values() for _x, y in points) + 1500
     placed = trunks(drawing, pins, order, base)
     if switched:
@@ -70,7 +75,7 @@ def amp(kit, name, size, sections, parts=None, switched=False, trim=None):
     cap_y = max(y for y, _x0, _x1 in placed.values()) + 2500 + y1
     drawing.place(capacitor.drawing, cap_x, cap_y, orientation="MX")
     buses = [(cap_x + capacitor.drawing.bus_x[port], cap_y - y1, net)
-             for port, net in (("OUT", "OUT"), ("X1", first), ("X2", "X"), ("VSSA", "VSSA"))]
+             for port, net in (("OUT", "OUT"), ("X1", first), ("X2", "XM"), ("VSSA", "VSSA"))]
 
     # trim capacitor above the Miller capacitor, its buses down past the Miller capacitor's right edge
     if trim:
@@ -96,7 +101,7 @@ def amp(kit, name, size, sections, parts=None, switched=False, trim=None):
     pad = kit.VIA_PADS[plate] // 2
     if not switched:
         sections_x = sorted(cap_x + capacitor.drawing.bus_x[port] for port in ("X1", "X2"))
-        drawing.rect(plate, (sections_x[0] - pad, placed["X"][0] - pad, sections_x[1] + pad, placed["X"][0] + pad))
+        drawing.rect(plate, (sections_x[0] - pad, placed["XM"][0] - pad, sections_x[1] + pad, placed["XM"][0] + pad))
 
     # outer p-tap ring tied to VSSA, one thick-oxide marker over the cell
     inner = drawing.bbox()

@@ -17,7 +17,7 @@ PLAIN_PORTS = PORTS[:8]
 SWITCH_PORTS = ["A", "B", "PHI", "VDDA", "VSSA"]
 
 # integrator trunks from the bottom up, the summing node on top beside the quiet VCOM
-TRUNK_ORDER = ["VSSA", "VDDA", "PHI_RST", "PHI_C1", "PHI_MIL", "IBIAS", "X1", "X", "OUT", "FB", "B1", "T1", "VCOM", "SUM"]
+TRUNK_ORDER = ["VSSA", "VDDA", "PHI_RST", "PHI_C1", "PHI_MIL", "IBIAS", "X1", "XM", "OUT", "FB", "B1", "T1", "VCOM", "SUM"]
 
 MARGIN = 1000  # nm between a channel of risers and the block it serves
 
@@ -108,7 +108,7 @@ def integrator(kit, spec, split, parts):
     cell = Cell(name, PORTS if split_feedback else PLAIN_PORTS)
     amp_nets = {"VDDA": "VDDA", "VSSA": "VSSA", "INP": "VCOM", "INN": "SUM", "OUT": "OUT", "IBIAS": "IBIAS"}
     if split_feedback:
-        amp_nets |= {"X": "X", "X1": "X1"}
+        amp_nets |= {"XM": "XM", "X1": "X1"}
         cint_nets = {"SUM": "SUM", "T1": "T1", "B1": "B1", "B2": "FB", "VSSA": "VSSA"}
     else:
         # C1 is empty at N = 1, so its bottom bus is tied to FB
@@ -120,7 +120,7 @@ def integrator(kit, spec, split, parts):
             ("C1B", reset, "FB", "B1", "PHI_C1"),
             ("PKT", park, "T1", "VCOM", "PHI_C1"),
             ("PKB", park, "B1", "VCOM", "PHI_C1"),
-            ("MIL", reset, "X", "X1", "PHI_MIL"),
+            ("MIL", reset, "XM", "X1", "PHI_MIL"),
         ]
     cell.instances = [("AMP", amplifier, amp_nets), ("CINT", capacitor, cint_nets)]
     for instance, child, a, b, phase in switches:
@@ -217,7 +217,7 @@ def integrator(kit, spec, split, parts):
     width, height = (outer[2] - outer[0]) / 1000, (outer[3] - outer[1]) / 1000
     _trim, ratio = trim_unit(kit, spec, split)
     feedback = "C2 and C1 through switches on PHI_C1, C1 parked on VCOM by two switches closed while PHI_C1 is low, " \
-        "CM1 joined to X by a switch on PHI_MIL" if split_feedback else "C2 alone, C1 empty, the Miller capacitor not split"
+        "CM1 joined to XM by a switch on PHI_MIL" if split_feedback else "C2 alone, C1 empty, the Miller capacitor not split"
     cell.notes.append(f"{name}: amp_n{split} with INP on VCOM, cint_n{split}, reset switch from SUM to FB; {feedback}; "
                       f"CM1/CM2 = {ratio:.4f} of the model card at tt, for N k - 1 = {trim_ratio(kit, spec, split):.4f} "
                       f"with {STRAY_FF[kit.NAME].get(split, 0.0):g} fF of strays; "
