@@ -1,12 +1,29 @@
 loop: phase margin of every integrator in every phase of a row, loaded as the timing table connects it
-* A 1 TOhm shunt on every node gives the plates behind open switches a DC path. KLU keeps the AC sweep of
-* this large circuit short.
-.options klu rshunt=1e12
+* A 1 TOhm shunt on every node gives the plates behind open switches a DC path. KLU keeps the AC sweeps of
+* this large circuit short. Newton iterations from the node sets do not converge on the extracted SG13G2
+* netlists, and gmin and source stepping fail after minutes, so every operating point comes from a short
+* transient run from the node sets (optran 0 0 0), on both kits alike.
+.options klu rshunt=1e12 noopiter gminsteps=0 srcsteps=0
 
 * feed the supply and the common mode
 VDD VDDA 0 {vdd}
 VSS VSSA 0 0
 VCM VCOM 0 1.65
+
+* drive each control from VDDA with a gain of 1 (high) or 0 (low), which the control block sets for each phase
+ERST PHI_RST 0 VDDA 0 1
+EC1 PHI_C1 0 VDDA 0 0
+EMIL PHI_MIL 0 VDDA 0 1
+EJB JOIN_B 0 VDDA 0 1
+EJC JOIN_C 0 VDDA 0 1
+EJS JOIN_S 0 VDDA 0 0
+EJCDS JOIN_CDS 0 VDDA 0 1
+EPB PARK_B 0 VDDA 0 0
+EPC PARK_C 0 VDDA 0 0
+EPS PARK_S 0 VDDA 0 1
+EPCDS PARK_CDS 0 VDDA 0 0
+ERS SAMPLE_RS 0 VDDA 0 0
+ESS SAMPLE_SS 0 VDDA 0 0
 
 * probe between the amplifier output and the feedback node
 * The inductor is the DC path that an integrating or sampling loop lacks. It holds OUT at VCOM and is an
@@ -14,7 +31,7 @@ VCM VCOM 0 1.65
 .subckt probe OUT FB SUM
 VINJ FB OUT dc 0 ac 1
 IINJ 0 FB dc 0 ac 0
-LDC FB SUM 1G
+LDC FB SUM 1T
 .ends
 
 * bolometer line on its steering pair, joined to the summing node or parked on VCOM
@@ -28,8 +45,8 @@ RBOL LINE VCOM 150k
 CLINE LINE VSSA {cline}
 .ends
 
-* the four lines of the input unit: B, C, S and CDS
-.subckt lines SUM VCOM JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS VDDA VSSA
+* the four lines of the input unit: B, C, S and CDS, each parked while it is off the summing node
+.subckt lines SUM VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS
 XB SUM VCOM JOIN_B PARK_B VDDA VSSA line
 XC SUM VCOM JOIN_C PARK_C VDDA VSSA line
 XS SUM VCOM JOIN_S PARK_S VDDA VSSA line cline=2p
@@ -45,264 +62,108 @@ XSST SS_TOP VCOM SAMPLE_SS VDDA VSSA switch_sample
 XC RS_TOP RS_BOT SS_TOP SS_BOT VSSA chold
 .ends
 
-* Each configuration is one integrator with its own bias, probe, lines and hold capacitors. A control
-* is tied to VDDA where the timing table holds it high in that phase and to VSSA where it holds it low.
-* Line pins: JOIN_B JOIN_C JOIN_S JOIN_CDS then PARK_B PARK_C PARK_S PARK_CDS.
+* one integrator of each split ratio with its own bias, probe, lines and hold capacitors
+IB1 VDDA ib1 1u
+X1 VDDA VSSA VCOM ib1 sum1 out1 fb1 PHI_RST integrator_n1
+XP1 out1 fb1 sum1 probe
+XL1 sum1 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
+XH1 out1 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
 
-* N = 1 reset
-IB_n1_reset VDDA ib_n1_reset 1u
-X_n1_reset VDDA VSSA VCOM ib_n1_reset sum_n1_reset out_n1_reset fb_n1_reset VDDA integrator_n1
-XP_n1_reset out_n1_reset fb_n1_reset sum_n1_reset probe
-XL_n1_reset sum_n1_reset VCOM VDDA VDDA VSSA VDDA VSSA VSSA VDDA VSSA VDDA VSSA lines
-XH_n1_reset out_n1_reset VCOM VSSA VSSA VDDA VSSA hold
+IB2 VDDA ib2 1u
+X2 VDDA VSSA VCOM ib2 sum2 out2 fb2 PHI_RST PHI_C1 PHI_MIL integrator_n2
+XP2 out2 fb2 sum2 probe
+XL2 sum2 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
+XH2 out2 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
 
-* N = 1 reference integration
-IB_n1_ref VDDA ib_n1_ref 1u
-X_n1_ref VDDA VSSA VCOM ib_n1_ref sum_n1_ref out_n1_ref fb_n1_ref VSSA integrator_n1
-XP_n1_ref out_n1_ref fb_n1_ref sum_n1_ref probe
-XL_n1_ref sum_n1_ref VCOM VDDA VDDA VSSA VDDA VSSA VSSA VDDA VSSA VDDA VSSA lines
-XH_n1_ref out_n1_ref VCOM VSSA VSSA VDDA VSSA hold
+IB4 VDDA ib4 1u
+X4 VDDA VSSA VCOM ib4 sum4 out4 fb4 PHI_RST PHI_C1 PHI_MIL integrator_n4
+XP4 out4 fb4 sum4 probe
+XL4 sum4 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
+XH4 out4 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
 
-* N = 1 sample V_REF
-IB_n1_sample_ref VDDA ib_n1_sample_ref 1u
-X_n1_sample_ref VDDA VSSA VCOM ib_n1_sample_ref sum_n1_sample_ref out_n1_sample_ref fb_n1_sample_ref VSSA integrator_n1
-XP_n1_sample_ref out_n1_sample_ref fb_n1_sample_ref sum_n1_sample_ref probe
-XL_n1_sample_ref sum_n1_sample_ref VCOM VSSA VSSA VSSA VSSA VDDA VDDA VDDA VDDA VDDA VSSA lines
-XH_n1_sample_ref out_n1_sample_ref VCOM VDDA VSSA VDDA VSSA hold
+IB8 VDDA ib8 1u
+X8 VDDA VSSA VCOM ib8 sum8 out8 fb8 PHI_RST PHI_C1 PHI_MIL integrator_n8
+XP8 out8 fb8 sum8 probe
+XL8 sum8 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
+XH8 out8 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
 
-* N = 1 signal integration
-IB_n1_sig VDDA ib_n1_sig 1u
-X_n1_sig VDDA VSSA VCOM ib_n1_sig sum_n1_sig out_n1_sig fb_n1_sig VSSA integrator_n1
-XP_n1_sig out_n1_sig fb_n1_sig sum_n1_sig probe
-XL_n1_sig sum_n1_sig VCOM VDDA VDDA VDDA VSSA VSSA VSSA VSSA VDDA VDDA VSSA lines
-XH_n1_sig out_n1_sig VCOM VSSA VSSA VDDA VSSA hold
-
-* N = 1 sample V_SIG
-IB_n1_sample_sig VDDA ib_n1_sample_sig 1u
-X_n1_sample_sig VDDA VSSA VCOM ib_n1_sample_sig sum_n1_sample_sig out_n1_sample_sig fb_n1_sample_sig VSSA integrator_n1
-XP_n1_sample_sig out_n1_sample_sig fb_n1_sample_sig sum_n1_sample_sig probe
-XL_n1_sample_sig sum_n1_sample_sig VCOM VSSA VSSA VSSA VSSA VDDA VDDA VDDA VDDA VDDA VSSA lines
-XH_n1_sample_sig out_n1_sample_sig VCOM VSSA VDDA VDDA VSSA hold
-
-* N = 2 reset before the reference integration, C1 out
-IB_n2_reset_ref VDDA ib_n2_reset_ref 1u
-X_n2_reset_ref VDDA VSSA VCOM ib_n2_reset_ref sum_n2_reset_ref out_n2_reset_ref fb_n2_reset_ref VDDA VSSA VDDA integrator_n2
-XP_n2_reset_ref out_n2_reset_ref fb_n2_reset_ref sum_n2_reset_ref probe
-XL_n2_reset_ref sum_n2_reset_ref VCOM VDDA VDDA VSSA VDDA VSSA VSSA VDDA VSSA VDDA VSSA lines
-XH_n2_reset_ref out_n2_reset_ref VCOM VSSA VSSA VDDA VSSA hold
-
-* N = 2 reference integration, C2 Miller section alone
-IB_n2_ref VDDA ib_n2_ref 1u
-X_n2_ref VDDA VSSA VCOM ib_n2_ref sum_n2_ref out_n2_ref fb_n2_ref VSSA VSSA VSSA integrator_n2
-XP_n2_ref out_n2_ref fb_n2_ref sum_n2_ref probe
-XL_n2_ref sum_n2_ref VCOM VDDA VDDA VSSA VDDA VSSA VSSA VDDA VSSA VDDA VSSA lines
-XH_n2_ref out_n2_ref VCOM VSSA VSSA VDDA VSSA hold
-
-* N = 2 sample V_REF
-IB_n2_sample_ref VDDA ib_n2_sample_ref 1u
-X_n2_sample_ref VDDA VSSA VCOM ib_n2_sample_ref sum_n2_sample_ref out_n2_sample_ref fb_n2_sample_ref VSSA VSSA VDDA integrator_n2
-XP_n2_sample_ref out_n2_sample_ref fb_n2_sample_ref sum_n2_sample_ref probe
-XL_n2_sample_ref sum_n2_sample_ref VCOM VSSA VSSA VSSA VSSA VDDA VDDA VDDA VDDA VDDA VSSA lines
-XH_n2_sample_ref out_n2_sample_ref VCOM VDDA VSSA VDDA VSSA hold
-
-* N = 2 reset before the signal integration, C1 in
-IB_n2_reset_sig VDDA ib_n2_reset_sig 1u
-X_n2_reset_sig VDDA VSSA VCOM ib_n2_reset_sig sum_n2_reset_sig out_n2_reset_sig fb_n2_reset_sig VDDA VDDA VDDA integrator_n2
-XP_n2_reset_sig out_n2_reset_sig fb_n2_reset_sig sum_n2_reset_sig probe
-XL_n2_reset_sig sum_n2_reset_sig VCOM VDDA VDDA VDDA VSSA VSSA VSSA VSSA VDDA VDDA VSSA lines
-XH_n2_reset_sig out_n2_reset_sig VCOM VSSA VSSA VDDA VSSA hold
-
-* N = 2 signal integration
-IB_n2_sig VDDA ib_n2_sig 1u
-X_n2_sig VDDA VSSA VCOM ib_n2_sig sum_n2_sig out_n2_sig fb_n2_sig VSSA VDDA VDDA integrator_n2
-XP_n2_sig out_n2_sig fb_n2_sig sum_n2_sig probe
-XL_n2_sig sum_n2_sig VCOM VDDA VDDA VDDA VSSA VSSA VSSA VSSA VDDA VDDA VSSA lines
-XH_n2_sig out_n2_sig VCOM VSSA VSSA VDDA VSSA hold
-
-* N = 2 sample V_SIG
-IB_n2_sample_sig VDDA ib_n2_sample_sig 1u
-X_n2_sample_sig VDDA VSSA VCOM ib_n2_sample_sig sum_n2_sample_sig out_n2_sample_sig fb_n2_sample_sig VSSA VDDA VDDA integrator_n2
-XP_n2_sample_sig out_n2_sample_sig fb_n2_sample_sig sum_n2_sample_sig probe
-XL_n2_sample_sig sum_n2_sample_sig VCOM VSSA VSSA VSSA VSSA VDDA VDDA VDDA VDDA VDDA VSSA lines
-XH_n2_sample_sig out_n2_sample_sig VCOM VSSA VDDA VDDA VSSA hold
-
-* N = 4 reset before the reference integration, C1 out
-IB_n4_reset_ref VDDA ib_n4_reset_ref 1u
-X_n4_reset_ref VDDA VSSA VCOM ib_n4_reset_ref sum_n4_reset_ref out_n4_reset_ref fb_n4_reset_ref VDDA VSSA VDDA integrator_n4
-XP_n4_reset_ref out_n4_reset_ref fb_n4_reset_ref sum_n4_reset_ref probe
-XL_n4_reset_ref sum_n4_reset_ref VCOM VDDA VDDA VSSA VDDA VSSA VSSA VDDA VSSA VDDA VSSA lines
-XH_n4_reset_ref out_n4_reset_ref VCOM VSSA VSSA VDDA VSSA hold
-
-* N = 4 reference integration, C2 Miller section alone
-IB_n4_ref VDDA ib_n4_ref 1u
-X_n4_ref VDDA VSSA VCOM ib_n4_ref sum_n4_ref out_n4_ref fb_n4_ref VSSA VSSA VSSA integrator_n4
-XP_n4_ref out_n4_ref fb_n4_ref sum_n4_ref probe
-XL_n4_ref sum_n4_ref VCOM VDDA VDDA VSSA VDDA VSSA VSSA VDDA VSSA VDDA VSSA lines
-XH_n4_ref out_n4_ref VCOM VSSA VSSA VDDA VSSA hold
-
-* N = 4 sample V_REF
-IB_n4_sample_ref VDDA ib_n4_sample_ref 1u
-X_n4_sample_ref VDDA VSSA VCOM ib_n4_sample_ref sum_n4_sample_ref out_n4_sample_ref fb_n4_sample_ref VSSA VSSA VDDA integrator_n4
-XP_n4_sample_ref out_n4_sample_ref fb_n4_sample_ref sum_n4_sample_ref probe
-XL_n4_sample_ref sum_n4_sample_ref VCOM VSSA VSSA VSSA VSSA VDDA VDDA VDDA VDDA VDDA VSSA lines
-XH_n4_sample_ref out_n4_sample_ref VCOM VDDA VSSA VDDA VSSA hold
-
-* N = 4 reset before the signal integration, C1 in
-IB_n4_reset_sig VDDA ib_n4_reset_sig 1u
-X_n4_reset_sig VDDA VSSA VCOM ib_n4_reset_sig sum_n4_reset_sig out_n4_reset_sig fb_n4_reset_sig VDDA VDDA VDDA integrator_n4
-XP_n4_reset_sig out_n4_reset_sig fb_n4_reset_sig sum_n4_reset_sig probe
-XL_n4_reset_sig sum_n4_reset_sig VCOM VDDA VDDA VDDA VSSA VSSA VSSA VSSA VDDA VDDA VSSA lines
-XH_n4_reset_sig out_n4_reset_sig VCOM VSSA VSSA VDDA VSSA hold
-
-* N = 4 signal integration
-IB_n4_sig VDDA ib_n4_sig 1u
-X_n4_sig VDDA VSSA VCOM ib_n4_sig sum_n4_sig out_n4_sig fb_n4_sig VSSA VDDA VDDA integrator_n4
-XP_n4_sig out_n4_sig fb_n4_sig sum_n4_sig probe
-XL_n4_sig sum_n4_sig VCOM VDDA VDDA VDDA VSSA VSSA VSSA VSSA VDDA VDDA VSSA lines
-XH_n4_sig out_n4_sig VCOM VSSA VSSA VDDA VSSA hold
-
-* N = 4 sample V_SIG
-IB_n4_sample_sig VDDA ib_n4_sample_sig 1u
-X_n4_sample_sig VDDA VSSA VCOM ib_n4_sample_sig sum_n4_sample_sig out_n4_sample_sig fb_n4_sample_sig VSSA VDDA VDDA integrator_n4
-XP_n4_sample_sig out_n4_sample_sig fb_n4_sample_sig sum_n4_sample_sig probe
-XL_n4_sample_sig sum_n4_sample_sig VCOM VSSA VSSA VSSA VSSA VDDA VDDA VDDA VDDA VDDA VSSA lines
-XH_n4_sample_sig out_n4_sample_sig VCOM VSSA VDDA VDDA VSSA hold
-
-* N = 8 reset before the reference integration, C1 out
-IB_n8_reset_ref VDDA ib_n8_reset_ref 1u
-X_n8_reset_ref VDDA VSSA VCOM ib_n8_reset_ref sum_n8_reset_ref out_n8_reset_ref fb_n8_reset_ref VDDA VSSA VDDA integrator_n8
-XP_n8_reset_ref out_n8_reset_ref fb_n8_reset_ref sum_n8_reset_ref probe
-XL_n8_reset_ref sum_n8_reset_ref VCOM VDDA VDDA VSSA VDDA VSSA VSSA VDDA VSSA VDDA VSSA lines
-XH_n8_reset_ref out_n8_reset_ref VCOM VSSA VSSA VDDA VSSA hold
-
-* N = 8 reference integration, C2 Miller section alone
-IB_n8_ref VDDA ib_n8_ref 1u
-X_n8_ref VDDA VSSA VCOM ib_n8_ref sum_n8_ref out_n8_ref fb_n8_ref VSSA VSSA VSSA integrator_n8
-XP_n8_ref out_n8_ref fb_n8_ref sum_n8_ref probe
-XL_n8_ref sum_n8_ref VCOM VDDA VDDA VSSA VDDA VSSA VSSA VDDA VSSA VDDA VSSA lines
-XH_n8_ref out_n8_ref VCOM VSSA VSSA VDDA VSSA hold
-
-* N = 8 sample V_REF
-IB_n8_sample_ref VDDA ib_n8_sample_ref 1u
-X_n8_sample_ref VDDA VSSA VCOM ib_n8_sample_ref sum_n8_sample_ref out_n8_sample_ref fb_n8_sample_ref VSSA VSSA VDDA integrator_n8
-XP_n8_sample_ref out_n8_sample_ref fb_n8_sample_ref sum_n8_sample_ref probe
-XL_n8_sample_ref sum_n8_sample_ref VCOM VSSA VSSA VSSA VSSA VDDA VDDA VDDA VDDA VDDA VSSA lines
-XH_n8_sample_ref out_n8_sample_ref VCOM VDDA VSSA VDDA VSSA hold
-
-* N = 8 reset before the signal integration, C1 in
-IB_n8_reset_sig VDDA ib_n8_reset_sig 1u
-X_n8_reset_sig VDDA VSSA VCOM ib_n8_reset_sig sum_n8_reset_sig out_n8_reset_sig fb_n8_reset_sig VDDA VDDA VDDA integrator_n8
-XP_n8_reset_sig out_n8_reset_sig fb_n8_reset_sig sum_n8_reset_sig probe
-XL_n8_reset_sig sum_n8_reset_sig VCOM VDDA VDDA VDDA VSSA VSSA VSSA VSSA VDDA VDDA VSSA lines
-XH_n8_reset_sig out_n8_reset_sig VCOM VSSA VSSA VDDA VSSA hold
-
-* N = 8 signal integration
-IB_n8_sig VDDA ib_n8_sig 1u
-X_n8_sig VDDA VSSA VCOM ib_n8_sig sum_n8_sig out_n8_sig fb_n8_sig VSSA VDDA VDDA integrator_n8
-XP_n8_sig out_n8_sig fb_n8_sig sum_n8_sig probe
-XL_n8_sig sum_n8_sig VCOM VDDA VDDA VDDA VSSA VSSA VSSA VSSA VDDA VDDA VSSA lines
-XH_n8_sig out_n8_sig VCOM VSSA VSSA VDDA VSSA hold
-
-* N = 8 sample V_SIG
-IB_n8_sample_sig VDDA ib_n8_sample_sig 1u
-X_n8_sample_sig VDDA VSSA VCOM ib_n8_sample_sig sum_n8_sample_sig out_n8_sample_sig fb_n8_sample_sig VSSA VDDA VDDA integrator_n8
-XP_n8_sample_sig out_n8_sample_sig fb_n8_sample_sig sum_n8_sample_sig probe
-XL_n8_sample_sig sum_n8_sample_sig VCOM VSSA VSSA VSSA VSSA VDDA VDDA VDDA VDDA VDDA VSSA lines
-XH_n8_sample_sig out_n8_sample_sig VCOM VSSA VDDA VDDA VSSA hold
-
-* start every loop at VCOM, which Newton otherwise reaches only by source stepping
-.nodeset v(out_n1_reset)=1.65 v(fb_n1_reset)=1.65 v(sum_n1_reset)=1.65
-.nodeset v(out_n1_ref)=1.65 v(fb_n1_ref)=1.65 v(sum_n1_ref)=1.65
-.nodeset v(out_n1_sample_ref)=1.65 v(fb_n1_sample_ref)=1.65 v(sum_n1_sample_ref)=1.65
-.nodeset v(out_n1_sig)=1.65 v(fb_n1_sig)=1.65 v(sum_n1_sig)=1.65
-.nodeset v(out_n1_sample_sig)=1.65 v(fb_n1_sample_sig)=1.65 v(sum_n1_sample_sig)=1.65
-.nodeset v(out_n2_reset_ref)=1.65 v(fb_n2_reset_ref)=1.65 v(sum_n2_reset_ref)=1.65
-.nodeset v(out_n2_ref)=1.65 v(fb_n2_ref)=1.65 v(sum_n2_ref)=1.65
-.nodeset v(out_n2_sample_ref)=1.65 v(fb_n2_sample_ref)=1.65 v(sum_n2_sample_ref)=1.65
-.nodeset v(out_n2_reset_sig)=1.65 v(fb_n2_reset_sig)=1.65 v(sum_n2_reset_sig)=1.65
-.nodeset v(out_n2_sig)=1.65 v(fb_n2_sig)=1.65 v(sum_n2_sig)=1.65
-.nodeset v(out_n2_sample_sig)=1.65 v(fb_n2_sample_sig)=1.65 v(sum_n2_sample_sig)=1.65
-.nodeset v(out_n4_reset_ref)=1.65 v(fb_n4_reset_ref)=1.65 v(sum_n4_reset_ref)=1.65
-.nodeset v(out_n4_ref)=1.65 v(fb_n4_ref)=1.65 v(sum_n4_ref)=1.65
-.nodeset v(out_n4_sample_ref)=1.65 v(fb_n4_sample_ref)=1.65 v(sum_n4_sample_ref)=1.65
-.nodeset v(out_n4_reset_sig)=1.65 v(fb_n4_reset_sig)=1.65 v(sum_n4_reset_sig)=1.65
-.nodeset v(out_n4_sig)=1.65 v(fb_n4_sig)=1.65 v(sum_n4_sig)=1.65
-.nodeset v(out_n4_sample_sig)=1.65 v(fb_n4_sample_sig)=1.65 v(sum_n4_sample_sig)=1.65
-.nodeset v(out_n8_reset_ref)=1.65 v(fb_n8_reset_ref)=1.65 v(sum_n8_reset_ref)=1.65
-.nodeset v(out_n8_ref)=1.65 v(fb_n8_ref)=1.65 v(sum_n8_ref)=1.65
-.nodeset v(out_n8_sample_ref)=1.65 v(fb_n8_sample_ref)=1.65 v(sum_n8_sample_ref)=1.65
-.nodeset v(out_n8_reset_sig)=1.65 v(fb_n8_reset_sig)=1.65 v(sum_n8_reset_sig)=1.65
-.nodeset v(out_n8_sig)=1.65 v(fb_n8_sig)=1.65 v(sum_n8_sig)=1.65
-.nodeset v(out_n8_sample_sig)=1.65 v(fb_n8_sample_sig)=1.65 v(sum_n8_sample_sig)=1.65
+* start every loop at VCOM and every amplifier near its operating point; without the inner nodes the
+* SG13G2 operating point needs a transient run each time. The nets inside the amplifier are named as the
+* schematic (xN.xamp.x) and the extracted netlist (xN.xamp_x) name them, and ngspice ignores the names
+* that the run does not have with a warning.
+.nodeset v(out1)=1.65 v(fb1)=1.65 v(sum1)=1.65 v(out2)=1.65 v(fb2)=1.65 v(sum2)=1.65
+.nodeset v(out4)=1.65 v(fb4)=1.65 v(sum4)=1.65 v(out8)=1.65 v(fb8)=1.65 v(sum8)=1.65
+.nodeset v(ib1)=0.7 v(ib2)=0.7 v(ib4)=0.7 v(ib8)=0.7
+.nodeset v(x1.xamp.x)={vdd-0.6} v(x1.xamp.d1)={vdd-0.6} v(x1.xamp.tail)=0.7
+.nodeset v(x2.xamp.x)={vdd-0.6} v(x2.xamp.d1)={vdd-0.6} v(x2.xamp.tail)=0.7
+.nodeset v(x4.xamp.x)={vdd-0.6} v(x4.xamp.d1)={vdd-0.6} v(x4.xamp.tail)=0.7
+.nodeset v(x8.xamp.x)={vdd-0.6} v(x8.xamp.d1)={vdd-0.6} v(x8.xamp.tail)=0.7
+.nodeset v(x1.xamp_x)={vdd-0.6} v(x1.xamp_d1)={vdd-0.6} v(x1.xamp_tail)=0.7
+.nodeset v(x2.xamp_x)={vdd-0.6} v(x2.xamp_d1)={vdd-0.6} v(x2.xamp_tail)=0.7
+.nodeset v(x4.xamp_x)={vdd-0.6} v(x4.xamp_d1)={vdd-0.6} v(x4.xamp_tail)=0.7
+.nodeset v(x8.xamp_x)={vdd-0.6} v(x8.xamp_d1)={vdd-0.6} v(x8.xamp_tail)=0.7
 
 .control
 set num_threads=1
-* voltage injection
-ac dec 20 10k 100meg
-set injected = $curplot
-* current injection
-alter @v.xp_n1_reset.vinj[acmag]=0
-alter @i.xp_n1_reset.iinj[acmag]=1
-alter @v.xp_n1_ref.vinj[acmag]=0
-alter @i.xp_n1_ref.iinj[acmag]=1
-alter @v.xp_n1_sample_ref.vinj[acmag]=0
-alter @i.xp_n1_sample_ref.iinj[acmag]=1
-alter @v.xp_n1_sig.vinj[acmag]=0
-alter @i.xp_n1_sig.iinj[acmag]=1
-alter @v.xp_n1_sample_sig.vinj[acmag]=0
-alter @i.xp_n1_sample_sig.iinj[acmag]=1
-alter @v.xp_n2_reset_ref.vinj[acmag]=0
-alter @i.xp_n2_reset_ref.iinj[acmag]=1
-alter @v.xp_n2_ref.vinj[acmag]=0
-alter @i.xp_n2_ref.iinj[acmag]=1
-alter @v.xp_n2_sample_ref.vinj[acmag]=0
-alter @i.xp_n2_sample_ref.iinj[acmag]=1
-alter @v.xp_n2_reset_sig.vinj[acmag]=0
-alter @i.xp_n2_reset_sig.iinj[acmag]=1
-alter @v.xp_n2_sig.vinj[acmag]=0
-alter @i.xp_n2_sig.iinj[acmag]=1
-alter @v.xp_n2_sample_sig.vinj[acmag]=0
-alter @i.xp_n2_sample_sig.iinj[acmag]=1
-alter @v.xp_n4_reset_ref.vinj[acmag]=0
-alter @i.xp_n4_reset_ref.iinj[acmag]=1
-alter @v.xp_n4_ref.vinj[acmag]=0
-alter @i.xp_n4_ref.iinj[acmag]=1
-alter @v.xp_n4_sample_ref.vinj[acmag]=0
-alter @i.xp_n4_sample_ref.iinj[acmag]=1
-alter @v.xp_n4_reset_sig.vinj[acmag]=0
-alter @i.xp_n4_reset_sig.iinj[acmag]=1
-alter @v.xp_n4_sig.vinj[acmag]=0
-alter @i.xp_n4_sig.iinj[acmag]=1
-alter @v.xp_n4_sample_sig.vinj[acmag]=0
-alter @i.xp_n4_sample_sig.iinj[acmag]=1
-alter @v.xp_n8_reset_ref.vinj[acmag]=0
-alter @i.xp_n8_reset_ref.iinj[acmag]=1
-alter @v.xp_n8_ref.vinj[acmag]=0
-alter @i.xp_n8_ref.iinj[acmag]=1
-alter @v.xp_n8_sample_ref.vinj[acmag]=0
-alter @i.xp_n8_sample_ref.iinj[acmag]=1
-alter @v.xp_n8_reset_sig.vinj[acmag]=0
-alter @i.xp_n8_reset_sig.iinj[acmag]=1
-alter @v.xp_n8_sig.vinj[acmag]=0
-alter @i.xp_n8_sig.iinj[acmag]=1
-alter @v.xp_n8_sample_sig.vinj[acmag]=0
-alter @i.xp_n8_sample_sig.iinj[acmag]=1
-ac dec 20 10k 100meg
-* loop gain of each configuration from both injections, margin at its last unity-gain crossing
-foreach cfg n1_reset n1_ref n1_sample_ref n1_sig n1_sample_sig n2_reset_ref n2_ref n2_sample_ref n2_reset_sig n2_sig n2_sample_sig n4_reset_ref n4_ref n4_sample_ref n4_reset_sig n4_sig n4_sample_sig n8_reset_ref n8_ref n8_sample_ref n8_reset_sig n8_sig n8_sample_sig
-  let tv = -{$injected}.v(out_{$cfg})/{$injected}.v(fb_{$cfg})
-  let returned = i(v.xp_{$cfg}.vinj)
-  let ti = returned/(1 - returned)
-  let loop_gain = (tv*ti - 1)/(tv + ti + 2)
-  let gain_db = vdb(loop_gain)
-  let phase_deg = 180/pi*cph(loop_gain)
-  meas ac crossover_hz when gain_db=0 fall=last
-  meas ac crossover_deg find phase_deg when gain_db=0 fall=last
-  let phase_margin_deg = 180 + crossover_deg
-  let crossover_mhz = crossover_hz/1e6
-  echo loop $cfg
-  print phase_margin_deg crossover_mhz
-  unlet crossover_hz crossover_deg phase_margin_deg crossover_mhz
+* controls of each phase, high (1) or low (0): PHI_RST PHI_C1 PHI_MIL,
+* JOIN_B _C _S _CDS, PARK_B _C _S _CDS, SAMPLE_RS _SS
+setplot const
+compose reset_ref  values 1 0 1  1 1 0 1  0 0 1 0  0 0
+compose ref        values 0 0 0  1 1 0 1  0 0 1 0  0 0
+compose sample_ref values 0 0 1  0 0 0 0  1 1 1 1  1 0
+compose reset_sig  values 1 1 1  1 1 1 0  0 0 0 1  0 0
+compose sig        values 0 1 1  1 1 1 0  0 0 0 1  0 0
+compose sample_sig values 0 1 1  0 0 0 0  1 1 1 1  0 1
+foreach phase reset_ref ref sample_ref reset_sig sig sample_sig
+  * set the controls of the phase
+  let k = 0
+  foreach control erst ec1 emil ejb ejc ejs ejcds epb epc eps epcds ers ess
+    alter $control gain = const.{$phase}[k]
+    let k = k + 1
+  end
+  * inject a voltage
+  foreach n 1 2 4 8
+    alter @v.xp{$n}.vinj[acmag]=1
+    alter @i.xp{$n}.iinj[acmag]=0
+  end
+  ac dec 10 10k 100meg
+  set injected = $curplot
+  * inject a current
+  foreach n 1 2 4 8
+    alter @v.xp{$n}.vinj[acmag]=0
+    alter @i.xp{$n}.iinj[acmag]=1
+  end
+  ac dec 10 10k 100meg
+  set returned = $curplot
+  * combine both injections into the loop gain; the margin is at its last unity-gain crossing
+  foreach n 1 2 4 8
+    let tv = -{$injected}.v(out$n)/{$injected}.v(fb$n)
+    let back = i(v.xp{$n}.vinj)
+    let ti = back/(1 - back)
+    let loop_gain = (tv*ti - 1)/(tv + ti + 2)
+    let gain_db = vdb(loop_gain)
+    let phase_deg = 180/pi*cph(loop_gain)
+    let peak_db = vecmax(gain_db)
+    echo loop n$n $phase
+    if peak_db > 0
+      * interpolate between the points of the sweep in log frequency, in which they are evenly spaced
+      let log_hz = log10(mag(frequency))
+      setscale log_hz
+      meas ac crossover_log when gain_db=0 fall=last
+      meas ac crossover_deg find phase_deg when gain_db=0 fall=last
+      let phase_margin_deg = 180 + crossover_deg
+      let crossover_mhz = 10^crossover_log/1e6
+      print phase_margin_deg crossover_mhz
+      unlet crossover_log crossover_deg crossover_mhz
+    else
+      * a loop gain under 0 dB over the whole sweep has no crossover at which to lose phase
+      echo no unity-gain crossing above 10 kHz
+      let phase_margin_deg = 180
+      print phase_margin_deg peak_db
+    end
+    unlet phase_margin_deg peak_db
+  end
+  destroy $injected $returned
 end
 .endc
 .end

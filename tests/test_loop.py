@@ -9,7 +9,7 @@ import pytest
 from conftest import ROOT
 
 STUDIES = {"sky130A": "signoff/study_sky130.toml", "ihp-sg13g2": "signoff/study_sg13g2.toml"}
-CHECKED = "n2_reset_ref"
+CHECKED = "n2 reset_ref"
 TOLERANCE_DEG = 10.0
 CRITICAL_DEG = 76.35
 
@@ -48,7 +48,7 @@ def read_margins(text):
     margins = {}
     configuration = None
     for line in text.splitlines():
-        label = re.match(r"loop (\S+)$", line.strip())
+        label = re.match(r"loop (n[1248] \S+)$", line.strip())
         if label:
             configuration = label.group(1)
             continue
@@ -100,12 +100,18 @@ def test_garbled_overshoot_fails(overshoot):
 
 
 def test_margins_in_both_orders():
-    first = "loop n2_ref\nphase_margin_deg = 1.3e2\nloop n2_reset_ref\nphase_margin_deg = 6.9e1\n"
-    second = "loop n2_reset_ref\nphase_margin_deg = 6.9e1\nloop n2_ref\nphase_margin_deg = 1.3e2\n"
-    assert read_margins(first) == read_margins(second) == {"n2_ref": 130.0, "n2_reset_ref": 69.0}
+    first = "loop n2 ref\nphase_margin_deg = 1.3e2\nloop n2 reset_ref\nphase_margin_deg = 6.9e1\n"
+    second = "loop n2 reset_ref\nphase_margin_deg = 6.9e1\nloop n2 ref\nphase_margin_deg = 1.3e2\n"
+    assert read_margins(first) == read_margins(second) == {"n2 ref": 130.0, "n2 reset_ref": 69.0}
 
 
-@pytest.mark.parametrize("text", ["", "phase_margin_deg = 70\n", "loop a\nphase_margin_deg = 70\nphase_margin_deg = 71\n"])
+def test_margin_without_a_crossing_is_read():
+    text = "loop n8 ref\nno unity-gain crossing above 10 kHz\nphase_margin_deg = 180\npeak_db = -1.4\n"
+    assert read_margins(text) == {"n8 ref": 180.0}
+
+
+@pytest.mark.parametrize("text", ["", "phase_margin_deg = 70\n", "loop n2 ref\nphase_margin_deg = 70\nphase_margin_deg = 71\n",
+                                  "loop a\nphase_margin_deg = 70\n"])
 def test_garbled_loop_log_fails(text):
     with pytest.raises(LogError):
         read_margins(text)
