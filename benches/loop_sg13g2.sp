@@ -1,9 +1,9 @@
 loop: phase margin of every integrator in every phase of a row, loaded as the timing table connects it
-* A 1 TOhm shunt on every node gives the plates behind open switches a DC path. KLU keeps the AC sweeps of
-* this large circuit short. Newton iterations from the node sets do not converge on the extracted SG13G2
-* netlists, and gmin and source stepping fail after minutes, so every operating point comes from a short
-* transient run from the node sets (optran 0 0 0), on both kits alike.
-.options klu rshunt=1e12 noopiter gminsteps=0 srcsteps=0
+* A 1 GOhm shunt on every node gives the plates behind open switches a DC path. With 1 TOhm, as on SKY130,
+* the Newton iterations on the extracted netlists do not converge, and gmin and source stepping fail after
+* minutes. The shunts are far above every node's impedance from 10 kHz up; they move OUT by about 10 mV and
+* the margins by about 1 deg against a transient operating point with 1 TOhm. KLU keeps the AC sweeps short.
+.options klu rshunt=1e9 abstol=1e-10 vntol=1e-4
 
 * feed the supply and the common mode
 VDD VDDA 0 {vdd}
@@ -87,8 +87,8 @@ XP8 out8 fb8 sum8 probe
 XL8 sum8 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
 XH8 out8 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
 
-* start every loop at VCOM and every amplifier near its operating point; without the inner nodes the
-* SG13G2 operating point needs a transient run each time. The nets inside the amplifier are named as the
+* start every loop at VCOM and every amplifier near its operating point, without which Newton does not
+* converge. The nets inside the amplifier are named as the
 * schematic (xN.xamp.x) and the extracted netlist (xN.xamp_x) name them, and ngspice ignores the names
 * that the run does not have with a warning.
 .nodeset v(out1)=1.65 v(fb1)=1.65 v(sum1)=1.65 v(out2)=1.65 v(fb2)=1.65 v(sum2)=1.65

@@ -1,0 +1,155 @@
+loop: phase margin of every integrator in every phase of a row, loaded as the timing table connects it
+* A 1 TOhm shunt on every node gives the plates behind open switches a DC path. KLU keeps the AC sweeps of
+* this large circuit short.
+.options klu rshunt=1e12
+
+* feed the supply and the common mode
+VDD VDDA 0 {vdd}
+VSS VSSA 0 0
+VCM VCOM 0 1.65
+
+* drive each control from VDDA with a gain of 1 (high) or 0 (low), which the control block sets for each phase
+ERST PHI_RST 0 VDDA 0 1
+EC1 PHI_C1 0 VDDA 0 0
+EMIL PHI_MIL 0 VDDA 0 1
+EJB JOIN_B 0 VDDA 0 1
+EJC JOIN_C 0 VDDA 0 1
+EJS JOIN_S 0 VDDA 0 0
+EJCDS JOIN_CDS 0 VDDA 0 1
+EPB PARK_B 0 VDDA 0 0
+EPC PARK_C 0 VDDA 0 0
+EPS PARK_S 0 VDDA 0 1
+EPCDS PARK_CDS 0 VDDA 0 0
+ERS SAMPLE_RS 0 VDDA 0 0
+ESS SAMPLE_SS 0 VDDA 0 0
+
+* probe between the amplifier output and the feedback node
+* The inductor is the DC path that an integrating or sampling loop lacks. It holds OUT at VCOM and is an
+* open circuit above a few hertz, so the loop at its crossover is the integrator's own.
+.subckt probe OUT FB SUM
+VINJ FB OUT dc 0 ac 1
+IINJ 0 FB dc 0 ac 0
+LDC FB SUM 1T
+.ends
+
+* bolometer line on its steering pair, joined to the summing node or parked on VCOM
+* The far end of every bolometer sits on VCOM, so no DC current flows through the DC path and the
+* operating point is that at the start of an integration. VDET, CAL_OUT and ground are AC grounds like
+* VCOM, so the small-signal load is the same.
+.subckt line SUM VCOM JOIN PARK VDDA VSSA cline=1f
+XJOIN SUM LINE JOIN VDDA VSSA switch_line
+XPARK LINE VCOM PARK VDDA VSSA switch_line
+RBOL LINE VCOM 150k
+CLINE LINE VSSA {cline}
+.ends
+
+* the four lines of the input unit: B, C, S and CDS, each parked while it is off the summing node
+.subckt lines SUM VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS
+XB SUM VCOM JOIN_B PARK_B VDDA VSSA line
+XC SUM VCOM JOIN_C PARK_C VDDA VSSA line
+XS SUM VCOM JOIN_S PARK_S VDDA VSSA line cline=2p
+XCDS SUM VCOM JOIN_CDS PARK_CDS VDDA VSSA line cline=2p
+.ends
+
+* hold capacitors on the output, bottom plate towards OUT, top plate switched to VCOM
+.subckt hold OUT VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA
+XRSB OUT RS_BOT SAMPLE_RS VDDA VSSA switch_sample
+XRST RS_TOP VCOM SAMPLE_RS VDDA VSSA switch_sample
+XSSB OUT SS_BOT SAMPLE_SS VDDA VSSA switch_sample
+XSST SS_TOP VCOM SAMPLE_SS VDDA VSSA switch_sample
+XC RS_TOP RS_BOT SS_TOP SS_BOT VSSA chold
+.ends
+
+* one integrator of each split ratio with its own bias, probe, lines and hold capacitors
+IB1 VDDA ib1 1u
+X1 VDDA VSSA VCOM ib1 sum1 out1 fb1 PHI_RST integrator_n1
+XP1 out1 fb1 sum1 probe
+XL1 sum1 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
+XH1 out1 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
+
+IB2 VDDA ib2 1u
+X2 VDDA VSSA VCOM ib2 sum2 out2 fb2 PHI_RST PHI_C1 PHI_MIL integrator_n2
+XP2 out2 fb2 sum2 probe
+XL2 sum2 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
+XH2 out2 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
+
+IB4 VDDA ib4 1u
+X4 VDDA VSSA VCOM ib4 sum4 out4 fb4 PHI_RST PHI_C1 PHI_MIL integrator_n4
+XP4 out4 fb4 sum4 probe
+XL4 sum4 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
+XH4 out4 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
+
+IB8 VDDA ib8 1u
+X8 VDDA VSSA VCOM ib8 sum8 out8 fb8 PHI_RST PHI_C1 PHI_MIL integrator_n8
+XP8 out8 fb8 sum8 probe
+XL8 sum8 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
+XH8 out8 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
+
+* start every loop at VCOM
+.nodeset v(out1)=1.65 v(fb1)=1.65 v(sum1)=1.65 v(out2)=1.65 v(fb2)=1.65 v(sum2)=1.65
+.nodeset v(out4)=1.65 v(fb4)=1.65 v(sum4)=1.65 v(out8)=1.65 v(fb8)=1.65 v(sum8)=1.65
+
+.control
+set num_threads=1
+* controls of each phase, high (1) or low (0): PHI_RST PHI_C1 PHI_MIL,
+* JOIN_B _C _S _CDS, PARK_B _C _S _CDS, SAMPLE_RS _SS
+setplot const
+compose reset_ref  values 1 0 1  1 1 0 1  0 0 1 0  0 0
+compose ref        values 0 0 0  1 1 0 1  0 0 1 0  0 0
+compose sample_ref values 0 0 1  0 0 0 0  1 1 1 1  1 0
+compose reset_sig  values 1 1 1  1 1 1 0  0 0 0 1  0 0
+compose sig        values 0 1 1  1 1 1 0  0 0 0 1  0 0
+compose sample_sig values 0 1 1  0 0 0 0  1 1 1 1  0 1
+foreach phase reset_ref ref sample_ref reset_sig sig sample_sig
+  * set the controls of the phase
+  let k = 0
+  foreach control erst ec1 emil ejb ejc ejs ejcds epb epc eps epcds ers ess
+    alter $control gain = const.{$phase}[k]
+    let k = k + 1
+  end
+  * inject a voltage
+  foreach n 1 2 4 8
+    alter @v.xp{$n}.vinj[acmag]=1
+    alter @i.xp{$n}.iinj[acmag]=0
+  end
+  ac dec 10 10k 100meg
+  set injected = $curplot
+  * inject a current
+  foreach n 1 2 4 8
+    alter @v.xp{$n}.vinj[acmag]=0
+    alter @i.xp{$n}.iinj[acmag]=1
+  end
+  ac dec 10 10k 100meg
+  set returned = $curplot
+  * combine both injections into the loop gain; the margin is at its last unity-gain crossing
+  foreach n 1 2 4 8
+    let tv = -{$injected}.v(out$n)/{$injected}.v(fb$n)
+    let back = i(v.xp{$n}.vinj)
+    let ti = back/(1 - back)
+    let loop_gain = (tv*ti - 1)/(tv + ti + 2)
+    let gain_db = vdb(loop_gain)
+    let phase_deg = 180/pi*cph(loop_gain)
+    let peak_db = vecmax(gain_db)
+    echo loop n$n $phase
+    if peak_db > 0
+      * interpolate between the points of the sweep in log frequency, in which they are evenly spaced
+      let log_hz = log10(mag(frequency))
+      setscale log_hz
+      meas ac crossover_log when gain_db=0 fall=last
+      meas ac crossover_deg find phase_deg when gain_db=0 fall=last
+      let phase_margin_deg = 180 + crossover_deg
+      let crossover_mhz = 10^crossover_log/1e6
+      print phase_margin_deg crossover_mhz
+      unlet crossover_log crossover_deg crossover_mhz
+    else
+      * a loop gain under 0 dB over the whole sweep has no crossover at which to lose phase
+      echo no unity-gain crossing above 10 kHz
+      let phase_margin_deg = 180
+      print phase_margin_deg peak_db
+    end
+    unlet phase_margin_deg peak_db
+  end
+  destroy $injected $returned
+end
+.endc
+.end
