@@ -38,7 +38,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The loop bench left out the sampling phases, where an amplifier at 60 deg in the other phases had 33 to 48 deg, and the buffer loops had no row.
      - medium
      - loop_pm covers all five integrator phases at every built N and both buffer loops, and amp_gain covers every amplifier cell.
-     - amp_gain on ``amp`` runs in ``signoff run`` at three corners after extraction on both kits. The integrators exist, but the loop bench and loop_pm are not built yet, under ``column_*:spec:loop_pm``.
+     - amp_gain on ``amp`` runs in ``signoff run`` at three corners after extraction on both kits. The ``loop`` bench prints all six phases of ``integrator_n1`` to ``integrator_n8``, and loop_pm is met after extraction at tt, ss_hot and ff_cold, lowest 66.2 deg on SKY130 and 69.2 deg on SG13G2, both at ff_cold, with ``signoff sim signoff/column_KIT.toml loop`` at commit b41b54f (``doc/integrator_loop.rst``). ``signoff run`` in CI runs the same rows. The buffer loops are not built yet, under ``roic-*:cell:amp_buffer``.
    * - R6
      - The hand-model ratio check divided 0 by 0 with R_CDS = R_B, and plain equation (2) was off by up to 21 percent from switch resistance alone.
      - medium
@@ -58,7 +58,7 @@ The last column names the test or run that covers each finding. Where that test 
      - N = 1 was accepted but never built or benched, and the arrays rule took the centroid of an empty C1.
      - medium
      - integrator_n1 and column_n1 are built and signed off, and the arrays rule fails on an undeclared empty device.
-     - ``cint_n1`` is built on both kits with no C1 unit and the header ``array C1=empty C2``, and ``amp_miller`` declares CM1 empty at N = 1 the same way. ``cint_n1`` passes drc, lvs and pex in ``signoff run signoff/column_KIT.toml`` in CI at commit 741b1ba, and the arrays rule passes every array at N = 1, 2, 4 and 8 on both kits in the same CI run. The rule fails an empty device that is not declared empty (``test_header_errors`` in ``tests/test_arrays.py``). integrator_n1 and column_n1 are not built yet, under ``roic-*:cell:integrator`` and ``roic-*:cell:column``.
+     - ``cint_n1`` is built on both kits with no C1 unit and the header ``array C1=empty C2``, and ``amp_miller`` declares CM1 empty at N = 1 the same way. ``cint_n1`` passes drc, lvs and pex in ``signoff run signoff/column_KIT.toml`` in CI at commit 741b1ba, and the arrays rule passes every array at N = 1, 2, 4 and 8 on both kits in the same CI run. The rule fails an empty device that is not declared empty (``test_header_errors`` in ``tests/test_arrays.py``). ``integrator_n1`` is built on both kits, with ``cint_n1`` and the unsplit ``amp_n1``, and passes drc, lvs and pex. column_n1 is not built yet, under ``roic-*:cell:column``.
    * - R10
      - On 2 cores CI needed about 46 minutes of simulation.
      - medium
@@ -73,7 +73,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The loop bench puts the 2 pF line on the summing node in every phase, but no line is connected while sampling. Sampling V_REF at N = 2 has a feedback factor of 0.88 (1.5 pF against 0.2 pF of input parasitics), not the 0.41 that the bench sees, and 0.65 against 0.15 at N = 8 with one eighth of the Miller capacitor. A loop that prints 60 deg then has about 46 deg at N = 2 and 23 deg at N = 8.
      - high
      - The loop bench loads each phase with exactly what the timing table connects, with no line while sampling. The timing table gives the Miller sections of each phase: all of them in reset and in both sample phases, and only the C2 sections during the reference integration.
-     - Not built yet, under ``roic-*:cell:integrator:phase_loads`` and ``column_*:spec:loop_pm``.
+     - The ``loop`` bench loads each of the six phases with the lines, hold capacitors and Miller sections of the table in ``doc/integrator_loop.rst``, no line while sampling, and prints every integrator in every phase. loop_pm holds after extraction at three corners on both kits (see R5).
    * - S2
      - After reset the summing node sits at VCOM + Vos, while idle lines sit at VCOM. Steering a 2 pF line onto it at the start of an integration leaves 0.67 Vos in V_SIG minus V_REF at N = 2 and 4.7 Vos at N = 8.
      - high
@@ -93,7 +93,7 @@ The last column names the test or run that covers each finding. Where that test 
      - No control kept C1 out of the feedback in sample V_REF. Following PHI_REF halved V_REF minus VCOM at N = 2, and following PHI_SR left a gap in which C1 met the floating summing node.
      - high
      - PHI_C1 changes only while PHI_RST is high, every edge of a row keeps its order with at least 20 ns between edges, and PHI_MIL reconnects the C1 Miller sections only after the lines have left.
-     - Not built yet. Two-row bench with every ordered edge pair at its minimum spacing, cds_offset and cds_residual, under ``roic-*:cell:integrator`` and ``roic-*:cell:column``.
+     - The integrators have PHI_C1 and PHI_MIL as separate controls, and the ``loop`` bench runs each reset with C1 out and in. The two-row bench with every ordered edge pair at its minimum spacing, cds_offset and cds_residual is not built yet, under ``roic-*:cell:column``.
    * - T3
      - The lines leave the summing node while it lags by v_x, so C_line v_x never reaches the feedback capacitor and is divided by C2 in one integration and by C1 + C2 in the other. The gain ratio is 0.997 at N = 2 and 0.982 at N = 8.
      - medium

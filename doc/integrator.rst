@@ -10,11 +10,11 @@ The amplifier is ``amp_nN``, the ``amp`` generator with its Miller capacitor spl
 
 From N = 2 up, C1 has its own top plate T1 (see the MIM arrays section of the primitives document). While PHI_C1 is high, two switches join T1 to SUM and C1's bottom plate B1 to FB, so C1 is in parallel with C2. While PHI_C1 is low, two park switches hold T1 and B1 on VCOM, so C1 carries no charge into the signal integration. The park switches are ``switch_park`` cells, which close while PHI is low, so PHI_C1 drives all four switches and each makes its own complement.
 
-The Miller capacitor is split in the same way. Its C1 section CM1 ends on the node X1, and a switch on PHI_MIL joins X1 to the first-stage output X. Its C2 section CM2 stays on X. While PHI_MIL is low only CM2 compensates the amplifier, so C_F w_u is the same in the reference integration (C2 and CM2) as in the signal integration (C1 + C2 and CM1 + CM2), and the ramp lag takes the same share of the current in both.
+The Miller capacitor is split in the same way. Both sections hang from the Miller node XM, which the nulling resistor of ``amp`` joins to the first-stage output X. The C1 section CM1 ends on the node X1, and a switch on PHI_MIL joins X1 to XM. The C2 section CM2 stays on XM. While PHI_MIL is low only CM2 compensates the amplifier, so C_F w_u is the same in the reference integration (C2 and CM2) as in the signal integration (C1 + C2 and CM1 + CM2), and the ramp lag takes the same share of the current in both.
 
 The lines leave the summing node while it still lags, and that charge divides by C2 in one integration and by C1 + C2 in the other. The reference integration must therefore have k times the C_F w_u of the signal integration, with k from ``roic.model.miller_trim``. Its C_F is C2 against N C2, and its Miller capacitor CM2 against CM1 + CM2, so (CM1 + CM2)/CM2 = N k and CM1/CM2 = N k - 1 (``roic.model.miller_ratio``). k is set by the bolometer conductance G (three bolometers of ``bolometer_kohm`` in parallel, 20 uS), the line capacitance ``line_pf`` (2 pF) and T_INT (8 us) of ``operating_point`` in ``specs/column.yaml``.
 
-The ratio that counts is the effective one, with every capacitance from OUT to X included, and CM2 is not alone on X. The gate-drain capacitance of M6 and the OUT-X wiring stay on X in both integrations. While PHI_MIL is low, CM1 also reaches X through its floating node X1, which the Miller array's X1 and X2 lanes and buses couple to X by about 50 to 60 fF on SKY130. These strays take 20 to 40 percent off the ratio, so the 16-unit Miller array cannot make it by itself. A trim capacitor CMT in its own array (``amp_nN_trim``) is added in parallel with CM1. It holds an even number of units no larger than a Miller unit, sized from the kit's model card figures so that CM1 + CMT = (N k - 1) CM2 plus a stray allowance. The allowance (``STRAY_FF`` in ``roic.cells.integrator``) was measured with the ``miller_split_n2``, ``_n4`` and ``_n8`` study testbenches and set in two steps until the effective ratio fell within 1 percent of the target, first (N - 1) k and, from commit ced6720, N k - 1 with the same allowance.
+The ratio that counts is the effective one, with every capacitance from OUT to X and XM included, and CM2 is not alone there. The nulling resistor is about 33 kOhm, so at the frequencies of the ramp X and XM are one node for this purpose. The gate-drain capacitance of M6 and the OUT-X wiring stay on X in both integrations. While PHI_MIL is low, CM1 also reaches X through its floating node X1, which the Miller array's X1 and X2 lanes and buses couple to X by about 50 to 60 fF on SKY130. These strays take 20 to 40 percent off the ratio, so the 16-unit Miller array cannot make it by itself. A trim capacitor CMT in its own array (``amp_nN_trim``) is added in parallel with CM1. It holds an even number of units no larger than a Miller unit, sized from the kit's model card figures so that CM1 + CMT = (N k - 1) CM2 plus a stray allowance. The allowance (``STRAY_FF`` in ``roic.cells.integrator``) was measured with the ``miller_split_n2``, ``_n4`` and ``_n8`` study testbenches and set in two steps until the effective ratio fell within 1 percent of the target, first (N - 1) k and, from commit ced6720, N k - 1 with the same allowance.
 
 Each testbench holds two copies of the extracted integrator in reset with C1 in, one with PHI_MIL high and one with it low, and closes their loops through 1 GOhm at DC only. At 100 kHz the open-loop gain is gm1/(w C_M), so the ratio of the two gains less one is CM1/CM2 with every stray counted. Each split has its own deck, because the SG13G2 operating point of six copies in one deck does not converge.
 

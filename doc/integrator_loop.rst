@@ -1,7 +1,7 @@
 Integrator loop margins
 =======================
 
-The ``loop`` bench (``benches/loop.sp``) prints the phase margin of every integrator cell in every phase of a row, and the ``loop_pm`` row holds each value to at least 60 deg. One deck instantiates ``integrator_n1``, ``integrator_n2``, ``integrator_n4`` and ``integrator_n8`` once for each phase, so a single run per corner prints all 23 margins under ``loop.phase_margin_deg``.
+The ``loop`` bench prints the phase margin of every integrator cell in every phase of a row, and the ``loop_pm`` row holds each value to at least 60 deg after extraction at tt, ss_hot and ff_cold. One deck holds ``integrator_n1``, ``integrator_n2``, ``integrator_n4`` and ``integrator_n8``, each with its own lines and hold capacitors, and steps all four through the six phases of a row with ``alter`` on the control sources. A single run per corner so prints 24 margins under ``loop.phase_margin_deg``. Each kit has its own deck, ``benches/loop_sky130.sp`` and ``benches/loop_sg13g2.sp``, which differ only in how they reach the operating point (see Operating point).
 
 Probe
 -----
@@ -12,19 +12,21 @@ Each integrator has its loop broken between OUT and FB, where the column joins t
 
    T = \frac{T_v T_i - 1}{T_v + T_i + 2}, \quad T_v = -\frac{v_{OUT}}{v_{FB}}, \quad T_i = \frac{i_{OUT}}{i_{FB}}
 
-where the currents are those leaving the injection point towards the amplifier and towards the capacitors. The result does not depend on the impedance on either side of the break, which matters here because the amplifier's output impedance near the crossover is not small against the feedback network. The margin is 180 deg plus the phase of T at its last falling unity-gain crossing. The formula was checked against the analytic loop gain of a two-stage behavioural model with a finite output resistance before the bench was written.
+where the currents are those leaving the injection point towards the amplifier and towards the capacitors. The result does not depend on the impedance on either side of the break, which matters here because the amplifier's output impedance near the crossover is not small against the feedback network. The margin is 180 deg plus the phase of T at its last falling unity-gain crossing, found by linear interpolation in log frequency on a sweep of 10 points a decade from 10 kHz to 100 MHz. On an earlier form of the deck, 40 points a decade moved the extracted SKY130 margins at tt by less than 0.1 deg.
 
-An integrating or sampling loop has no DC feedback, so each configuration gets a 1 GH inductor from FB to SUM. It holds OUT at VCOM for the operating point and is an open circuit above a few hertz, so the loop at its crossover is the integrator's own. The far end of every bolometer is moved to VCOM. With VDET, CAL_OUT and ground the inductor would carry the net bolometer current and move the output, while at VCOM no DC current flows and the operating point is that at the start of an integration. The small-signal load is unchanged, because all four far ends are AC grounds. The deck also sets ``rshunt=1e12``, which gives the plates behind open switches a DC path, and starts OUT, FB and SUM of every loop at 1.65 V with ``.nodeset``, without which the operating point of the 23 loops needs source stepping.
+An integrating or sampling loop has no DC feedback, so each integrator gets a 1 TH inductor from FB to SUM. It holds OUT at VCOM for the operating point and resonates with the smallest feedback capacitor (C2 at N = 8, 375 fF) near 260 Hz, well below the sweep. The far end of every bolometer is moved to VCOM, so no DC current flows through the inductor and the operating point is that at the start of an integration. VDET, CAL_OUT and ground are AC grounds like VCOM, so the small-signal load is unchanged.
+
+In the integrations the feedback factor falls with frequency as fast as the amplifier's gain, so the loop gain stays near w_u C_F / G, roughly 0 dB, over the whole band below the amplifier's second pole. Where it stays under 0 dB across the sweep the loop has no crossover at which to lose phase, and the bench prints ``no unity-gain crossing above 10 kHz``, the peak loop gain in dB, and a margin of 180 deg. Note that this flat loop gain near 1 is also why the integrator lags the ideal ramp (``doc/integrator.rst``).
 
 Phase loads
 -----------
 
-Each configuration carries exactly what the timing table connects to the integrator in that phase. The lines are ``switch_line`` pairs, one switch to SUM and one to VCOM, with a 150 kOhm bolometer on each line and 2 pF on LINE_S and LINE_CDS. All four pairs are present in every phase, so SUM always sees the off capacitance of the switches that are open. The hold capacitors are the ``chold`` array with its bottom plates switched to OUT and its top plates switched to VCOM by ``switch_sample`` cells, open except in the phase that samples onto them.
+Each phase carries exactly what the timing table connects to the integrator. The lines are ``switch_line`` pairs, one switch to SUM and one to VCOM, with a 150 kOhm bolometer on each line and 2 pF on LINE_S and LINE_CDS. All four pairs are present in every phase, so SUM always sees the off capacitance of the switches that are open, and a joined line also carries the off capacitance of its parking switch. For the B and C lines, which have no 2 pF of their own, that capacitance counts: a run without the parking switches, which also changed the DC inductor from 1 GH to 1 TH, read the reset margin of ``integrator_n1`` 2.4 deg higher at tt. The hold capacitors are the ``chold`` array with its bottom plates switched to OUT and its top plates switched to VCOM by ``switch_sample`` cells, open except in the phase that samples onto them.
 
-.. list-table:: Controls of each configuration (1 is VDDA, 0 is VSSA)
+.. list-table:: Controls of each phase (1 is VDDA, 0 is VSSA)
    :header-rows: 1
 
-   * - Configuration
+   * - Phase
      - PHI_RST
      - PHI_C1
      - PHI_MIL
@@ -67,14 +69,43 @@ Each configuration carries exactly what the timing table connects to the integra
      - none
      - C_SS
 
-PHI_C1 changes during each reset, so both of its states are printed there. ``integrator_n1`` has no PHI_C1 and no PHI_MIL, and prints one reset with lines B, C and CDS. Its reference and signal configurations differ only in which 150 kOhm, 2 pF line is joined, as do its two sample configurations, so they print the same margins.
+PHI_C1 changes during each reset, so each reset is printed with C1 out (reset_ref) and in (reset_sig). ``integrator_n1`` has no PHI_C1 and no PHI_MIL, so its two resets differ only in which 2 pF line is joined, as do its two integrations and its two sample phases.
+
+Operating point
+---------------
+
+The SKY130 deck reaches its operating point by Newton iterations from node sets on OUT, FB and SUM, with a 1 TOhm shunt (``rshunt``) on every node for the plates behind open switches. On the extracted SG13G2 netlists these iterations do not converge, and gmin and source stepping fail after several minutes before a transient operating point takes over, which made one corner run take over 20 min. The SG13G2 deck therefore adds node sets on the first-stage output, the mirror node and the tail of each amplifier, uses 1 GOhm shunts, and loosens abstol to 0.1 nA and vntol to 0.1 mV. Every operating point of its runs then converges by Newton. A 1 GOhm shunt is far above the impedance of every node from 10 kHz up, but it moves OUT by about 10 mV. Against a transient operating point with 1 TOhm shunts, the SG13G2 reset margins at tt read 0.9 to 1.2 deg higher. The node sets name the amplifier's nets both as the schematic (``xN.xamp.x``) and as the extracted netlist (``xN.xamp_x``) has them, and ngspice ignores the names that a run does not have with a warning. The same node sets slow the SKY130 deck down, because its Newton iterations then fail and fall back to gmin stepping, so the SKY130 deck keeps its three node sets.
+
+Nulling resistor
+----------------
+
+The first extracted runs, without a nulling resistor, gave 58.6 deg in reset_sig of ``integrator_n2`` and 59.1 deg in the resets of ``integrator_n1`` on SKY130 at ff_cold, under the 60 deg of ``loop_pm``, with 63.6 deg at tt. In reset the amplifier drives the 2 pF CDS line through the reset and line switches, and extraction adds the Miller array's lanes to the first-stage output, which lowers the second pole. A resistor in series with the Miller capacitor was swept on the SKY130 schematic at ff_cold: 0, 10, 20 and 40 kOhm gave 66.1, 70.8, 75.4 and 84.4 deg in the worst phase. ``amp`` now has a PMOS in triode with its gate on VSSA from the first-stage output X to the Miller node XM (``miller_resistor``), see ``doc/amp.rst``. From a one-device operating point with V(X) at VDD - 1.1 V (SKY130) and VDD - 1.0 V (SG13G2), it is 33 kOhm at tt, 56 kOhm at ss_hot and 19.5 kOhm at ff_cold on SKY130, and 34, 56 and 22 kOhm on SG13G2. It falls at ff_cold, where the margin is lowest, but stays near 20 kOhm there.
 
 Margins
 -------
 
-The reset and both sample phases have a feedback factor near 1 and the whole Miller capacitor, so their margins are those of the amplifier with its load, about 70 deg. The integrating phases cross over where the feedback factor has its pole, G/(C_F + C_SUM), about 0.4 MHz, and keep more than 130 deg. The Miller split makes w_u C_F equal in both integrations, so their loop gains match. The sample V_REF margin rises with N, because C2 alone is a smaller feedback factor with the whole Miller capacitor.
+The reset and both sample phases have a feedback factor near 1 and the whole Miller capacitor, so their margins are those of the amplifier with its load, 66 to 91 deg. In reset the loop also carries the 2 pF line, and ``integrator_n1`` has the largest Miller-section share on X, so its resets set the minimum on both kits. The sample V_REF margin rises with N, because C2 alone is a smaller feedback factor with the whole Miller capacitor. The integrations cross over where the feedback factor has its pole, or not at all.
 
-.. list-table:: Phase margin (deg) and crossover (MHz), SKY130, tt, schematic
+.. list-table:: Lowest margin after extraction (deg), from ``signoff sim signoff/column_KIT.toml loop -j 3`` at commit b41b54f
+   :header-rows: 1
+
+   * - Kit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Where
+   * - SKY130
+     - 73.0
+     - 79.2
+     - 66.2
+     - integrator_n1 in either reset
+   * - SG13G2
+     - 72.1
+     - 75.7
+     - 69.2
+     - integrator_n1 in either reset
+
+.. list-table:: Phase margin (deg) and crossover (MHz), SKY130, ff_cold, extracted, same run
    :header-rows: 1
 
    * - Phase
@@ -83,64 +114,83 @@ The reset and both sample phases have a feedback factor near 1 and the whole Mil
      - N = 4
      - N = 8
    * - reset_ref
-     - 70.4, 1.13
-     - 69.8, 1.10
-     - 70.2, 1.08
-     - 70.9, 1.04
+     - 66.2, 1.46
+     - 68.7, 1.24
+     - 72.7, 1.09
+     - 77.7, 0.88
    * - ref
-     - 134.4, 0.42
-     - 135.8, 0.53
-     - 139.1, 0.57
-     - 145.8, 0.51
+     - 122.8, 0.55
+     - 129.3, 0.52
+     - 140.0, 0.42
+     - 169.2, 0.11
    * - sample_ref
-     - 70.8, 1.20
-     - 72.6, 1.03
-     - 76.7, 0.80
-     - 81.2, 0.54
+     - 73.6, 1.30
+     - 79.4, 0.84
+     - 85.3, 0.49
+     - 89.0, 0.24
    * - reset_sig
-     -
-     - 69.3, 1.10
-     - 69.7, 1.08
-     - 70.5, 1.04
+     - 66.2, 1.46
+     - 67.7, 1.23
+     - 71.6, 1.08
+     - 76.7, 0.88
    * - sig
-     - 134.4, 0.42
-     - 134.5, 0.40
-     - 136.2, 0.38
-     - 140.1, 0.34
+     - 122.8, 0.55
+     - 130.3, 0.42
+     - 143.1, 0.28
+     - no crossing
    * - sample_sig
-     - 70.8, 1.20
-     - 69.6, 1.16
-     - 70.0, 1.13
-     - 70.7, 1.09
+     - 73.5, 1.30
+     - 74.6, 1.05
+     - 77.9, 0.90
+     - 81.9, 0.72
 
-The table comes from ``signoff sim signoff/column_sky130.toml loop --schematic --corner tt -j 2`` at commit d3d5b02, read from the run's ``run.log``, where each margin follows its ``loop CONFIGURATION`` label.
+.. list-table:: Phase margin (deg) and crossover (MHz), SG13G2, ff_cold, extracted, same run
+   :header-rows: 1
+
+   * - Phase
+     - N = 1
+     - N = 2
+     - N = 4
+     - N = 8
+   * - reset_ref
+     - 69.2, 1.14
+     - 72.9, 0.94
+     - 76.8, 0.82
+     - 80.8, 0.67
+   * - ref
+     - 139.1, 0.31
+     - 158.3, 0.17
+     - no crossing
+     - no crossing
+   * - sample_ref
+     - 75.7, 0.94
+     - 81.9, 0.56
+     - 86.7, 0.32
+     - 89.5, 0.16
+   * - reset_sig
+     - 69.2, 1.14
+     - 72.0, 0.94
+     - 75.8, 0.82
+     - 79.8, 0.67
+   * - sig
+     - 139.1, 0.31
+     - 159.6, 0.13
+     - no crossing
+     - no crossing
+   * - sample_sig
+     - 75.8, 0.94
+     - 78.1, 0.73
+     - 81.0, 0.62
+     - 84.0, 0.50
+
+The figures are read from each run's ``run.log``, where every margin follows its ``loop nN PHASE`` label.
 
 Step cross-check
 ----------------
 
-``benches/loop_step.sp`` closes ``integrator_n2`` in the reset before the reference integration, with the same lines and hold capacitors as that configuration, and steps the integrator's VCOM pin by 10 mV. ``tests/test_loop.py`` runs both benches at tt on the schematic, converts the overshoot into the margin that a two-pole loop needs for it, and requires the probe's margin within 10 deg of that value. A margin off by 20 deg fails it. Above 76.4 deg a two-pole loop does not overshoot, so a step without overshoot bounds the margin from below only.
-
-.. list-table:: Step cross-check, tt, schematic
-   :header-rows: 1
-
-   * - Kit
-     - Probe margin, n2_reset_ref (deg)
-     - Overshoot (percent)
-     - Margin implied by the overshoot (deg)
-   * - SKY130
-     - 69.8
-     - 0.109
-     - 73.8
-   * - SG13G2
-     - see below
-     - 0.417
-     - 72.4
-
-The overshoot comes from ``signoff sim signoff/study_KIT.toml loop_step --schematic --corner tt -j 2`` at commit 79364da.
+``benches/loop_step.sp`` closes ``integrator_n2`` in the reset before the reference integration, with the same lines and hold capacitors as that phase, and steps the integrator's VCOM pin by 10 mV. ``tests/test_loop.py`` runs both benches at tt on the schematic, converts the overshoot into the margin that a two-pole loop needs for it, and requires the probe's margin within 10 deg of that value. A margin off by 20 deg fails it. Above 76.4 deg a two-pole loop does not overshoot, so a step without overshoot bounds the margin from below only.
 
 Cost
 ----
 
-One SKY130 run of ``loop`` on the schematic took 82 s of wall time at tt (``time signoff sim signoff/column_sky130.toml loop --schematic --corner tt -j 2``, commit d3d5b02). Most of it goes to reading the models for 23 copies of the integrator with its eight line switches and four sample switches. Before the nodesets and KLU the same deck took 4 min 45 s, nearly all of it in the operating point.
-
-On the extracted netlists the deck is not yet usable. ``signoff sim signoff/column_KIT.toml loop --corner tt -j 2`` at commit 6a5a0fa was stopped after 15 min on both kits. The SKY130 run was still reading its netlist, and the SG13G2 run had fallen back to gmin stepping for its operating point. No post-layout margin, corner, crossing or fault run exists yet, so ``loop_pm`` stays open.
+A run of the SKY130 deck on the extracted netlists takes about 90 s of ngspice time and 4 GB of memory. The kit's transistor models sit inside subcircuits with 56 bins each, which ngspice copies for every instance, and the extracted integrators and load switches hold about 8000 instances because every finger is its own device. Half of the time goes to reading the netlist and half to the 12 operating points and AC sweeps. The first form of the deck, with one integrator for each of 23 configurations, needed over 11 GB and did not finish. A SG13G2 run takes about 4 min, most of it in the PSP model's operating points, and needs 1.3 GB. ``signoff sim signoff/column_KIT.toml loop -j 3`` with extraction took 323 s on SKY130 and 390 s on SG13G2 for the three corners at commit b41b54f.

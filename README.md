@@ -40,12 +40,12 @@ The cells built so far, on both kits, are listed below. Every build writes all o
 | Cell | Contents | Document |
 |---|---|---|
 | `current_mirror`, `diff_pair` | common-centroid MOS arrays with dummies on every side | `doc/amp.rst` |
-| `amp` | two-stage Miller amplifier, Miller capacitor in sections CM1 and CM2 | `doc/amp.rst` |
+| `amp` | two-stage Miller amplifier, Miller capacitor in sections CM1 and CM2 behind a PMOS nulling resistor (`miller_resistor`) | `doc/amp.rst` |
 | `cint_n1`, `cint_n2`, `cint_n4`, `cint_n8` | 16 MIM units of 187.5 fF split into C1 and C2 at each N | `doc/primitives.rst` |
 | `chold` | C_RS and C_SS, 8 MIM units of 250 fF each, interleaved | `doc/primitives.rst` |
 | `switch_line`, `switch_reset`, `switch_sample` | transmission gates with half-size dummies and their own inverter | `doc/primitives.rst` |
 | `poly_resistor` | 16-unit poly string of the calibration DAC with dummy ends | `doc/primitives.rst` |
-| `integrator_n1`, `integrator_n2`, `integrator_n4`, `integrator_n8` | `amp_nN` with its Miller capacitor split and trimmed, `cint_nN`, reset, C1, park (`switch_park`) and Miller-section switches | `doc/integrator.rst` |
+| `integrator_n1`, `integrator_n2`, `integrator_n4`, `integrator_n8` | `amp_nN` with its Miller capacitor split and trimmed, `cint_nN`, reset, C1, park (`switch_park`) and Miller-section switches; loop margins in every phase | `doc/integrator.rst`, `doc/integrator_loop.rst` |
 
 ## Source folders
 
