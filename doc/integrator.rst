@@ -117,7 +117,7 @@ Ports
      - C1 in the feedback while high, parked on VCOM while low (N >= 2 only)
    * - PHI_MIL
      - input
-     - CM1 joined to X while high (N >= 2 only)
+     - CM1 joined to XM while high (N >= 2 only)
 
 ``integrator_n1`` has no PHI_C1 and no PHI_MIL, because its C1 is empty and its Miller capacitor is not split. Its ports are VDDA VSSA VCOM IBIAS SUM OUT FB PHI_RST.
 
@@ -203,7 +203,7 @@ Every switch of the cell is the ``switch_reset`` size (NMOS 8 um and PMOS 16 um 
 - The reset switch must settle C_INT within the 1 us reset, which the ``switch_ron`` row holds at this size.
 - The C1 switches carry only C1's share of the integration current, a few uA, and are in series with C1, where 6 kOhm against 2.6 pF puts a zero near 10 MHz. A larger switch would add junction capacitance to SUM and inject more charge.
 - The park switches carry no current once C1 sits on VCOM.
-- The PHI_MIL switch is in series with CM1 and acts as a small nulling resistor. Its junction capacitance loads X, so the smallest size is kept.
+- The PHI_MIL switch is in series with CM1, beside the nulling resistor of ``amp``. Its junction capacitance loads XM, so the smallest size is kept.
 
 ``switch_line`` is not used, because its four times wider devices would put four times the junction and overlap capacitance on SUM and inject four times the charge, only to lower an on-resistance that no phase needs lower.
 
@@ -214,35 +214,35 @@ The amplifier sits on top, its width sets the cell's width, and its risers come 
 
 The height is set by ``cint_nN``, which is a narrow strip of units so the column stays narrow. Area could be saved by putting the capacitor beside the amplifier, at the cost of about 25 um of width.
 
-.. list-table:: Cell width x height, bounding box of the GDS that ``make build KIT=KIT N=2`` wrote at commit ced6720 (um)
+.. list-table:: Cell width x height, bounding box of the GDS that ``make build KIT=KIT N=2`` wrote at commit 0af307f (um)
    :header-rows: 1
 
    * - Cell
      - SKY130
      - SG13G2
    * - integrator_n1
-     - 159.01 x 467.05
-     - 182.43 x 610.46
+     - 185.68 x 468.05
+     - 217.86 x 611.46
    * - integrator_n2
-     - 164.65 x 517.70
-     - 188.16 x 669.25
+     - 191.32 x 518.70
+     - 223.59 x 670.25
    * - integrator_n4
-     - 164.65 x 532.08
-     - 188.16 x 690.96
+     - 191.32 x 533.08
+     - 223.59 x 691.96
    * - integrator_n8
-     - 164.65 x 566.67
-     - 188.16 x 723.00
+     - 191.32 x 567.67
+     - 223.59 x 724.00
    * - amp_n1 (as amp)
-     - 150.15 x 116.41
-     - 173.19 x 136.42
+     - 176.82 x 117.41
+     - 208.62 x 137.42
    * - amp_n2
-     - 154.19 x 156.46
-     - 177.32 x 183.49
+     - 180.86 x 157.46
+     - 212.75 x 184.49
    * - amp_n8
-     - 154.19 x 205.43
-     - 177.32 x 237.24
+     - 180.86 x 206.43
+     - 212.75 x 238.24
 
-The trim array stands above the Miller capacitor with its buses just right of it, which makes ``amp_n2`` to ``amp_n8`` 4 um wider than ``amp`` and 40 to 100 um taller. Every integrator is far wider than the 25 um column pitch, because ``amp`` alone is 150 um (SKY130) and 173 um (SG13G2) wide. The empty space above the amplifier's transistors and left of its Miller capacitor could take the trim array if the riser channel below it were moved.
+The trim array stands above the Miller capacitor with its buses just right of it, which makes ``amp_n2`` to ``amp_n8`` 4 um wider than ``amp`` and 40 to 100 um taller. Every integrator is far wider than the 25 um column pitch, because ``amp`` alone is 177 um (SKY130) and 209 um (SG13G2) wide. The empty space above the amplifier's transistors and left of its Miller capacitor could take the trim array if the riser channel below it were moved.
 
 Checks
 ------

@@ -79,7 +79,7 @@ The SKY130 deck reaches its operating point by Newton iterations from node sets 
 Nulling resistor
 ----------------
 
-The first extracted runs, without a nulling resistor, gave 58.6 deg in reset_sig of ``integrator_n2`` and 59.1 deg in the resets of ``integrator_n1`` on SKY130 at ff_cold, under the 60 deg of ``loop_pm``, with 63.6 deg at tt. In reset the amplifier drives the 2 pF CDS line through the reset and line switches, and extraction adds the Miller array's lanes to the first-stage output, which lowers the second pole. A resistor in series with the Miller capacitor was swept on the SKY130 schematic at ff_cold: 0, 10, 20 and 40 kOhm gave 66.1, 70.8, 75.4 and 84.4 deg in the worst phase. ``amp`` now has a PMOS in triode with its gate on VSSA from the first-stage output X to the Miller node XM (``miller_resistor``), see ``doc/amp.rst``. From a one-device operating point with V(X) at VDD - 1.1 V (SKY130) and VDD - 1.0 V (SG13G2), it is 33 kOhm at tt, 56 kOhm at ss_hot and 19.5 kOhm at ff_cold on SKY130, and 34, 56 and 22 kOhm on SG13G2. It falls at ff_cold, where the margin is lowest, but stays near 20 kOhm there.
+The first extracted runs, without a nulling resistor, gave 58.6 deg in reset_sig of ``integrator_n2`` and 59.1 deg in the resets of ``integrator_n1`` on SKY130 at ff_cold, under the 60 deg of ``loop_pm``, with 63.6 deg at tt. In reset the amplifier drives the 2 pF CDS line through the reset and line switches, and extraction adds the Miller array's lanes to the first-stage output, which lowers the second pole. A resistor in series with the Miller capacitor was swept on the SKY130 schematic at ff_cold: 0, 10, 20 and 40 kOhm gave 66.1, 70.8, 75.4 and 84.4 deg in the worst phase. ``amp`` now has a PMOS in triode with its gate on VSSA from the first-stage output X to the Miller node XM (``miller_resistor``). In the amplifier it is 28.9 kOhm on SKY130 and 23.6 kOhm on SG13G2 at tt (``doc/amp.rst`` gives every corner). It falls at ff_cold, where the margin is lowest, and rises at ss_hot, where the margin has room.
 
 Margins
 -------

@@ -115,7 +115,7 @@ C1 has its own top plate T1 in ``cint_n2`` to ``cint_n8``, because the integrato
    * - VSSA
      - dummy plates and guard ring
 
-The Miller capacitor of ``amp`` is the child cell ``amp_miller``: 16 units in a 4 x 4 core, in sections CM1 and CM2 split as C1 and C2 at the build's N (CM1 is empty at N = 1). Both sections run from OUT on the top plates to X on the bottom plates. The cell brings the two bottom plates out on separate buses (X1 and X2), and ``amp`` joins them at its X trunk, so the integrator can switch the sections later. The unit keeps the total Miller capacitance at the value of the four units it replaces (950 fF on SKY130, 1022 fF on SG13G2). ``amp`` places the cell flipped about x above its trunks, so the buses end next to the trunks.
+The Miller capacitor of ``amp`` is the child cell ``amp_miller``: 16 units in a 4 x 4 core, in sections CM1 and CM2 split as C1 and C2 at the build's N (CM1 is empty at N = 1). Both sections run from OUT on the top plates to the Miller node XM on the bottom plates, which the nulling resistor of ``amp`` joins to the first-stage output X. The cell brings the two bottom plates out on separate buses (X1 and X2), and ``amp`` joins them at its XM trunk, so the integrator can switch the sections. The unit keeps the total Miller capacitance at the value of the four units it replaces (950 fF on SKY130, 1022 fF on SG13G2). ``amp`` places the cell flipped about x above its trunks, so the buses end next to the trunks.
 
 Unit sizes
 ~~~~~~~~~~
