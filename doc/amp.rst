@@ -6,7 +6,9 @@ Miller amplifier
 Design
 ------
 
-An NMOS input pair (M1, M2) works into a PMOS mirror (M3, M4). The first-stage output X drives the PMOS common-source device M6, which works against the NMOS sink M7. The bias mirror takes IBIAS into the diode M8 and sets the tail current in M5 and the second-stage current in M7. The Miller capacitor connects OUT to X with no nulling resistor, because the phase margin stays above 64 deg at every corner and crossing without one. It is built in two sections, CM1 and CM2, which take the C1 and C2 unit counts of the integrator at the build's N (``capacitors.split`` in ``specs/column.yaml``), so that the sections of C1 can later be switched with C1 itself. At N = 2 each section has 8 units, at N = 8 CM1 has 14 and CM2 has 2, and at N = 1 CM1 is empty. For now both sections connect OUT to X, and CC below means their sum.
+An NMOS input pair (M1, M2) works into a PMOS mirror (M3, M4). The first-stage output X drives the PMOS common-source device M6, which works against the NMOS sink M7. The bias mirror takes IBIAS into the diode M8 and sets the tail current in M5 and the second-stage current in M7. The Miller capacitor runs from OUT to the node XM, and the nulling resistor MZ joins XM to X. The capacitor is built in two sections, CM1 and CM2, which take the C1 and C2 unit counts of the integrator at the build's N (``capacitors.split`` in ``specs/column.yaml``), so that the sections of C1 can be switched with C1 itself. At N = 2 each section has 8 units, at N = 8 CM1 has 14 and CM2 has 2, and at N = 1 CM1 is empty. In ``amp`` both sections end on XM, and CC below means their sum. In the integrator amplifiers ``amp_n2`` to ``amp_n8`` CM1 ends on its own port X1, and the integrator's PHI_MIL switch joins X1 to XM (``doc/integrator.rst``).
+
+MZ is a PMOS in triode with its gate on VSSA and its n-well on VDDA. It carries no DC current, so both of its ends sit at V(X), and its resistance Rz is set by V(X) against a threshold that the back-gate bias VDDA - V(X) raises. It is drawn by the same common-centroid generator as the other devices, and because V(X) is set by M6, Rz moves in the same direction as 1/gm6 over the corners. Without MZ the Miller capacitor leaves a right-half-plane zero at gm6/(2 pi CC), 15.5 MHz on SKY130 at tt. With MZ in series the zero moves to 1/(2 pi CC (Rz - 1/gm6)) in the left half plane, because Rz exceeds 1/gm6 at every corner and crossing, and it adds phase at the unity-gain frequency (see Nulling resistor below). MZ was added because the integrator's loop margin in reset fell below its 60 deg limit after extraction at ff_cold on SKY130 (``doc/integrator_loop.rst``).
 
 M6 uses the unit of M3 and M4, and its current is 5 times theirs as M7 is 2.5 times M5, so the drain of M4 sits at the drain voltage of M3 and the systematic offset stays under 0.03 mV on both kits.
 
@@ -50,6 +52,12 @@ The two kits need different lengths:
      - 5 uA
      - 4 / 1.05
      - 8 / 0.7
+   * - MZ
+     - ``miller_resistor``
+     - 2
+     - none at DC
+     - 1.0 / 4.0
+     - 1.0 / 6.0
    * - CM1, CM2
      - ``amp_miller`` (CM1, CM2)
      - 16 in all, 8 each at N = 2
@@ -75,22 +83,30 @@ The two kits need different lengths:
    * - IBIAS
      - input
      - 1 uA into the bias diode M8
+   * - XM
+     - inout
+     - ``amp_n2`` to ``amp_n8`` only. The node between MZ and CM2.
+   * - X1
+     - inout
+     - ``amp_n2`` to ``amp_n8`` only. The bottom plates of CM1 and of the trim capacitor CMT, which a switch joins to XM.
 
 Layout
 ------
 
 Every group of devices is a common-centroid array of two-finger units with a dummy finger at both ends of each row and a row of dummies above and below. The upper half of each array is the lower half turned by 180 degrees, so every device has the array's centroid. Arrays of four rows or more get a tap strip across the middle, which keeps every diffusion within the latch-up distance of a tap (15 um on SKY130, 20 um on SG13G2). Each array sits in its own closed guard ring, a p-tap ring for NMOS and an n-tap ring in n-well for PMOS, and ``amp`` sits in an outer p-tap ring. Each net of an array runs in second-metal tracks between the rows to a third-metal bus, and the blocks are joined by fourth-metal trunks above them.
 
+The nulling resistor is the child cell ``miller_resistor``, the fifth block, placed at the right of the output stage. Its two units stand one to a row in an n-tap ring, with the same end dummies and dummy rows as the other arrays. The end dummies have gate, source and drain on X, so they are off and add only capacitance to X, and the dummy rows are tied to VDDA. The array carries the header text ``array MZ``. Its two ends join the X and XM trunks.
+
 The Miller capacitor is the child cell ``amp_miller``, drawn by the MIM array generator that also draws the integrating and hold capacitors. Its 16 units fill a 4 x 4 core in which CM1 and CM2 alternate and share the core's centroid, and a ring of 20 dummy units with both plates on VSSA surrounds the core. Every unit has its own bottom plate. Tabs take the top plates (OUT) and the bottom plates (X1 for CM1, X2 for CM2) to lanes in the channels between the unit rows, where a VSSA lane runs between the two kinds to keep the bottom-plate wiring off the top plates. The lanes end on buses at the right of the array, and a p-tap guard ring tied to VSSA encloses plates, lanes and buses. On SKY130 the plates are met3 and met4, the lanes met2 and the buses met3. On SG13G2 the plates are Metal5 and TopMetal1, the lanes Metal4 and the buses Metal5. The array carries the header text ``array CM1 CM2`` (``array CM1=empty CM2`` at N = 1).
 
-``amp`` places the array above the fourth-metal trunks, to the right of every riser, and mirrors it so that its buses end at its lower edge. Each bus runs straight down to its trunk and lands on it through a via stack. X1 and X2 both land on the X trunk, where one strap joins their landing pads, so the two sections are joined inside ``amp`` and not in the array.
+``amp`` places the array above the fourth-metal trunks, to the right of every riser, and mirrors it so that its buses end at its lower edge. Each bus runs straight down to its trunk and lands on it through a via stack. In ``amp`` X1 and X2 both land on the XM trunk, where one strap joins their landing pads, so the two sections are joined inside ``amp`` and not in the array. In ``amp_n2`` to ``amp_n8`` X1 lands on its own trunk, which ends in the port X1.
 
-The four blocks stand side by side with the capacitor at the upper right, so much of the cell is empty. The array with its ring is 45.78 um x 65.13 um on SKY130 and 52.73 um x 73.66 um on SG13G2, and it sets the height of the cell. The area therefore grew from 11038 um2 to 17480 um2 on SKY130 and from 15645 um2 to 23627 um2 on SG13G2 since commit 441fe1a, when four units on one plate stood in its place. The column pitch is a stretch row of the specification, and the floorplan will be folded when the column is laid out.
+The five blocks stand side by side with the capacitor at the upper right, above the output stage and the nulling resistor, so much of the cell is empty. The array with its ring is 45.78 um x 65.13 um on SKY130 and 52.73 um x 73.66 um on SG13G2, and it sets the height of the cell. The nulling resistor's array is 24.67 um wide on SKY130 and 33.43 um on SG13G2, and with the 2 um gap before it the cell is 176.8 um x 117.4 um on SKY130 and 208.6 um x 137.4 um on SG13G2. Its area grew from 17480 um2 to 20761 um2 on SKY130 and from 23627 um2 to 28669 um2 on SG13G2 since commit 83228e4. The column pitch is a stretch row of the specification, and the floorplan will be folded when the column is laid out.
 
 Results
 -------
 
-Every figure below names the command that printed it, so you can repeat it from the project's root after ``make KIT=KIT``. The figures come from the ``amp_dc`` and ``amp_swing`` benches with 2 pF on OUT, run at commit 83228e4 with ``signoff sim signoff/column_KIT.toml amp_dc amp_swing --corner CORNER``, on the schematic with ``--schematic`` (pre) and on the netlists that signoff extracted (post). ``signoff run`` in CI prints the same post-layout gains. The offset comes from ``signoff sim signoff/study_KIT.toml amp_offset --samples 40 --corner tt`` on the extracted netlists at the same commit, and the area is ``amp.area_um2`` from ``signoff run signoff/column_KIT.toml --only drc,lvs,pex``.
+Every figure below names the command that printed it, so you can repeat it from the project's root after ``make KIT=KIT``. The figures come from the ``amp_dc`` and ``amp_swing`` benches with 2 pF on OUT, run at commit 995aa99 with ``signoff sim signoff/column_KIT.toml amp_dc amp_swing --corner CORNER -j 2``, on the schematic with ``--schematic`` (pre) and on the netlists that signoff extracted (post). ``signoff run`` in CI prints the same post-layout gains. The offset comes from ``signoff sim signoff/study_KIT.toml amp_offset --samples 40 --corner tt -j 2`` on the extracted netlists at the same commit, and the area is ``amp.area_um2`` from ``signoff run signoff/column_KIT.toml --only drc,lvs,pex -j 2``, in which DRC, LVS and extraction of ``amp`` pass on both kits.
 
 .. list-table:: amp on both kits, tt, post-layout
    :header-rows: 1
@@ -105,17 +121,17 @@ Every figure below names the command that printed it, so you can repeat it from 
      - 8.03
      - 8.13
    * - ugf_mhz
-     - 1.33
-     - 1.17
+     - 1.35
+     - 1.18
    * - pm_deg
-     - 68.0
-     - 70.3
+     - 80.7
+     - 79.2
    * - offset sigma over 40 samples (mV)
-     - 8.5
+     - 7.8
      - 4.4
    * - area (um2)
-     - 17480
-     - 23627
+     - 20761
+     - 28669
 
 .. list-table:: amp on SKY130
    :header-rows: 1
@@ -131,8 +147,8 @@ Every figure below names the command that printed it, so you can repeat it from 
      - 84.18
      - 84.18
      - 81.07
-     - 81.07
-     - 87.32
+     - 81.06
+     - 87.31
      - 87.31
    * - supply_ua
      - 8.03
@@ -142,19 +158,19 @@ Every figure below names the command that printed it, so you can repeat it from 
      - 8.03
      - 8.03
    * - ugf_mhz
-     - 1.43
-     - 1.33
-     - 1.03
-     - 0.98
-     - 2.08
+     - 1.44
+     - 1.35
+     - 1.06
+     - 1.00
+     - 2.09
      - 1.93
    * - pm_deg
-     - 70.0
-     - 68.0
-     - 72.6
-     - 70.8
-     - 66.8
-     - 64.6
+     - 82.9
+     - 80.7
+     - 89.1
+     - 87.1
+     - 76.8
+     - 74.3
    * - gain_low_db, output at 0.6 V (at least 60)
      - 83.51
      - 83.51
@@ -195,19 +211,19 @@ Every figure below names the command that printed it, so you can repeat it from 
      - 8.16
      - 8.16
    * - ugf_mhz
-     - 1.19
-     - 1.17
+     - 1.20
+     - 1.18
+     - 0.98
      - 0.96
-     - 0.95
      - 1.49
-     - 1.46
+     - 1.47
    * - pm_deg
-     - 72.1
-     - 70.3
-     - 72.6
-     - 71.0
-     - 71.9
-     - 70.2
+     - 80.6
+     - 79.2
+     - 83.9
+     - 82.7
+     - 78.2
+     - 76.8
    * - gain_low_db, output at 0.6 V (at least 60)
      - 92.83
      - 92.83
@@ -223,16 +239,16 @@ Every figure below names the command that printed it, so you can repeat it from 
      - 94.44
      - 94.44
 
-The extraction adds junction and wiring capacitance, which lowers the unity-gain frequency by about 7 percent and the phase margin by about 2 deg on SKY130. On SG13G2 it lowers the unity-gain frequency by about 2 percent and the phase margin by 1.7 deg. The phase margin loss is larger than with the four-unit capacitor of commit 441fe1a (1.3 deg on SKY130 and 0.9 deg on SG13G2 at tt), because the bottom plates, lanes and buses of the Miller array add capacitance from X to VSSA, which lowers the second pole. The extracted X carries 54 fF to VSSA on SKY130 and 85 fF on SG13G2, against 18 fF and 16 fF before. The DC figures do not move, because signoff extracts capacitance only (``parasitics = "c"``). The supply current of SG13G2 is 8.13 uA rather than 8 uA because the drain of M7 sits at 1.65 V against 0.67 V on the diode M8.
+The extraction adds junction and wiring capacitance, which lowers the unity-gain frequency by 5 to 8 percent and the phase margin by 1.9 to 2.5 deg on SKY130. On SG13G2 it lowers the unity-gain frequency by 1.3 to 1.7 percent and the phase margin by 1.2 to 1.4 deg. The bottom plates, lanes and buses of the Miller array now load XM, behind MZ, and no longer X. In the netlist that ``signoff extract signoff/column_KIT.toml amp`` writes, the capacitors from XM to VSSA add up to 53 fF on SKY130 and 86 fF on SG13G2, and those from X to VSSA to 8 fF and 9 fF. At commit 83228e4, when the array loaded X, the extraction took 2.0 deg off the margin at tt on SKY130 and 1.8 deg on SG13G2, against 2.2 deg and 1.3 deg now. The DC figures do not move, because signoff extracts capacitance only (``parasitics = "c"``). The supply current of SG13G2 is 8.13 uA rather than 8 uA because the drain of M7 sits at 1.65 V against 0.67 V on the diode M8.
 
-The unity-gain frequency of the SKY130 schematic at ss_hot and ff_cold moved by 1 to 2 percent since commit 441fe1a. The kit's capacitor corners move the plate edge by 0.095 um, which weighs twice as much on a 5.305 um unit as on the former 10.75 um unit. For the same reason the SKY130 unity-gain frequency rose at the crossings with fast passives and fell at those with slow passives. The SG13G2 corners scale only the capacitance per area, so its schematic figures hardly moved.
+The capacitor corners move the unity-gain frequency as much as the transistor corners do. On SKY130 they move the plate edge by 0.095 um, which on a 5.305 um unit puts CC at 1099 fF with high capacitance and 818 fF with low, against 952 fF at tt. The SG13G2 corners scale the capacitance per area by 10 percent (1124 fF and 922 fF). The ss_hot corner and the ss_low_rc crossing differ only in their passives, and their post-layout unity-gain frequencies are 1.00 MHz and 1.29 MHz on SKY130.
 
 Note that the amp_swing rows are the project's own. The range rows of the specification need a closed-loop error under 1 percent at 0.6 V and 2.7 V, and the smallest feedback factor of the integrator (C2 at N = 8 against a 2 pF line) is 0.15, which takes 57 dB. The rows ask 60 dB.
 
 Unity-gain frequency by hand
 ----------------------------
 
-``tests/test_amp_figures.py`` builds each kit, runs ``signoff sim signoff/study_KIT.toml amp_dc amp_op --schematic --corner tt`` and checks the unity-gain frequency against gm1/(2 pi CC) within 30 percent. The ``amp_op`` bench prints gm of M2 over all its fingers and CC as the sum of CM1 and CM2 over all their units from the operating point. The figures below are from that command at commit 83228e4.
+``tests/test_amp_figures.py`` builds each kit, runs ``signoff sim signoff/study_KIT.toml amp_dc amp_op --schematic --corner tt`` and checks the unity-gain frequency against gm1/(2 pi CC) within 30 percent. The ``amp_op`` bench prints gm of M2 over all its fingers and CC as the sum of CM1 and CM2 over all their units from the operating point. The figures below are from that command at commit 995aa99.
 
 .. list-table::
    :header-rows: 1
@@ -246,19 +262,90 @@ Unity-gain frequency by hand
      - 9.01
      - 952.2
      - 1.51
-     - 1.43
+     - 1.44
    * - SG13G2
      - 8.04
      - 1022.8
      - 1.25
-     - 1.19
+     - 1.20
 
 CC agrees with the unit count and the kit's capacitance per area and per edge: 16 x 2 fF/um2 x (5.305 um + 0.15 um)^2 = 952.2 fF on SKY130, and 16 x (1.5 fF/um2 x 41.93 um2 + 0.04 fF/um x 25.9 um) = 1022.8 fF on SG13G2.
+
+Nulling resistor
+----------------
+
+The table gives Rz and the zero at the operating point of ``amp``, with its output at VCOM.
+
+.. list-table:: MZ at the operating point of ``amp_op``, schematic
+   :header-rows: 1
+
+   * - Kit
+     - Corner
+     - V(X) (V)
+     - abs(Vth) of MZ (V)
+     - Rz (kOhm)
+     - 1/gm6 (kOhm)
+     - CC (fF)
+     - Zero (MHz)
+   * - SKY130
+     - tt
+     - 2.31
+     - 1.22
+     - 28.9
+     - 10.8
+     - 952
+     - 9.2
+   * - SKY130
+     - ss_hot
+     - 2.07
+     - 1.13
+     - 42.9
+     - 12.5
+     - 1099
+     - 4.8
+   * - SKY130
+     - ff_cold
+     - 2.53
+     - 1.32
+     - 18.7
+     - 8.8
+     - 818
+     - 19.8
+   * - SG13G2
+     - tt
+     - 2.72
+     - 0.96
+     - 23.6
+     - 8.9
+     - 1023
+     - 10.6
+   * - SG13G2
+     - ss_hot
+     - 2.45
+     - 0.95
+     - 33.4
+     - 10.7
+     - 1124
+     - 6.2
+   * - SG13G2
+     - ff_cold
+     - 2.99
+     - 0.97
+     - 16.7
+     - 7.0
+     - 922
+     - 17.7
+
+The table comes from a copy of the ``amp_op`` testbench with one more print line, for V(X), the vth and gds of MZ and the gm of M6 as ngspice reports them. The copy is not committed. It was run with ngspice at commit 995aa99 in the folders that ``signoff sim signoff/column_KIT.toml amp_dc --schematic --corner CORNER`` had left, with their model includes and the ``.spiceinit`` of that run. Rz is 1/gds of MZ, and the zero is 1/(2 pi CC (Rz - 1/gm6)). On SG13G2 V(X) sits only 0.58 V below VDDA at tt, because M6 runs in weak inversion. MZ therefore has more overdrive there, and with 6 um against 4 um its Rz is still about 20 percent lower than on SKY130.
+
+By hand, the triode conductance at VDS = 0 is ueff Cox (W/L) (VSG - abs(Vth)). For the SKY130 device at tt the model's bin for L = 4 um and W = 1 um gives u0 = 178 cm2/Vs after binning and Cox = 2.94 fF/um2 from toxe = 11.75 nm, and the four fingers give W/L = 1.00 after lint and wint. With V(X) = 2.31 V and abs(Vth) = 1.22 V from the operating point, the overdrive is 1.10 V, and the formula gives 17.4 kOhm. The mobility degradation of the model (mobMod = 0, with its binned ua, ub and uc at the field (Vgst + 2 Vth)/toxe) divides u0 by 1.63, which gives 28.4 kOhm against the 28.9 kOhm simulated.
+
+The two zeros account for the rise in phase margin to within 2 deg. At the SKY130 unity-gain frequency of 1.44 MHz the left-half-plane zero adds atan(1.44/9.2) = 8.9 deg and the removed right-half-plane zero gives back atan(1.44/15.5) = 5.3 deg, 14.2 deg in all against the 12.9 deg that the schematic margin at tt rose by since commit 83228e4 (70.0 to 82.9 deg). On SG13G2 the same sum is 10.4 deg against 8.5 deg (72.1 to 80.6 deg). The sum leaves out the channel of MZ, whose gate capacitance (cgg of 44 fF on SKY130 and 109 fF on SG13G2 at tt) hangs from X and XM to VSSA.
 
 Offset
 ------
 
-No row of the specification limits the offset of ``amp``. It is measured because case S2 of the design review turns any line charge on the summing node into residual in proportion to it. The bench ``amp_offset`` runs ``amp`` as a follower with INP at VCOM and 2 pF on OUT, and prints V(OUT) minus V(INP). The table gives 40 fixed-seed mismatch samples on the extracted netlists at commit 83228e4, from ``signoff sim signoff/study_KIT.toml amp_offset --samples 40 --corner CORNER``. The same seeds are drawn at every corner, so the three rows of a kit are not independent.
+No row of the specification limits the offset of ``amp``. It is measured because case S2 of the design review turns any line charge on the summing node into residual in proportion to it. The bench ``amp_offset`` runs ``amp`` as a follower with INP at VCOM and 2 pF on OUT, and prints V(OUT) minus V(INP). The table gives 40 fixed-seed mismatch samples on the extracted netlists at commit 995aa99, from ``signoff sim signoff/study_KIT.toml amp_offset --samples 40 --corner CORNER -j 2``. The systematic column is the run without mismatch. The same seeds are drawn at every corner, so the three rows of a kit are not independent.
 
 .. list-table:: Input-referred offset (mV)
    :header-rows: 1
@@ -272,48 +359,50 @@ No row of the specification limits the offset of ``amp``. It is measured because
    * - SKY130
      - tt
      - 0.02
-     - 0.94
-     - 8.5
-     - -16.0 to 19.0
+     - -2.76
+     - 7.8
+     - -19.0 to 11.2
    * - SKY130
      - ss_hot
      - 0.01
-     - 0.95
-     - 8.9
-     - -16.5 to 19.7
+     - -2.86
+     - 8.0
+     - -19.5 to 11.8
    * - SKY130
      - ff_cold
-     - 0.03
-     - 0.91
-     - 8.2
-     - -15.4 to 18.2
+     - 0.02
+     - -2.66
+     - 7.5
+     - -18.4 to 10.7
    * - SG13G2
      - tt
      - 0.005
-     - -0.11
+     - -0.10
      - 4.4
-     - -6.6 to 13.4
+     - -10.3 to 7.7
    * - SG13G2
      - ss_hot
      - 0.002
-     - -0.09
+     - -0.10
      - 4.2
-     - -6.1 to 12.8
+     - -9.7 to 7.5
    * - SG13G2
      - ff_cold
      - 0.008
-     - -0.14
-     - 4.9
-     - -7.6 to 14.8
+     - -0.11
+     - 4.8
+     - -11.3 to 8.2
 
-On SKY130 the load mirror sets most of the offset. By hand the input pair gives 3.7 mV and the load mirror 4.1 mV times gm3/gm1 (18.2 uS against 9.0 uS), which is 8.4 mV, for 9.1 mV in all against the 8.5 mV measured. A longer PMOS unit would lower it at the cost of phase margin. Note that a mismatch run on the SKY130 schematic (the same command with ``--schematic``) reads about 15.8 mV, because the kit's mismatch term scales with the model's own multiplier and not with m, so an m = 4 instance gets one single-finger draw. The extracted netlist lists every finger, and only its figures are used here.
+On SKY130 the load mirror sets most of the offset. By hand the input pair gives 3.7 mV and the load mirror 4.1 mV times gm3/gm1 (18.2 uS against 9.0 uS), which is 8.4 mV, for 9.1 mV in all against the 7.8 mV measured. A longer PMOS unit would lower it at the cost of phase margin. Note that a mismatch run on the SKY130 schematic (the same command with ``--schematic``) reads 15.8 mV at tt, because the kit's mismatch term scales with the model's own multiplier and not with m, so an m = 4 instance gets one single-finger draw. The extracted netlist lists every finger, and only its figures are used here.
 
-The samples differ from those at commit 441fe1a, where the SKY130 sigma read 10.7 mV and the SG13G2 sigma 4.2 mV at tt. Each of the 36 MIM instances of the Miller array (16 units and 20 dummies, against 4 units before) now draws its own mismatch from the same random sequence as the transistors, so every transistor gets a new draw. The capacitors themselves do not enter the offset, which is a DC figure. With 40 samples a sigma is known to about 11 percent, and the SKY130 change of about 20 percent is within twice that.
+The samples differ from those at commit 83228e4, where the sigma at tt read 8.5 mV on SKY130 and 4.4 mV on SG13G2. The 16 fingers of MZ and its dummies draw their own mismatch from the same random sequence as the other transistors, so the draws of the others change. MZ carries no DC current, so its own mismatch does not enter the offset. With 40 samples a sigma is known to about 11 percent, and the SKY130 change of 9 percent is within that. The SKY130 mean of -2.8 mV is 2.2 standard errors (1.2 mV) from the systematic 0.02 mV, which a fixed draw of 40 samples can give, and it was 0.94 mV with the draws of commit 83228e4.
 
 Crossings
 ---------
 
-The specification's ranges (3.0 V to 3.6 V, -40 C to 85 C) allow crossings that the three corners do not cover. They were run once, outside CI, on the extracted netlists with ``signoff sim signoff/crossings_KIT.toml amp_dc amp_swing --corner CORNER`` at commit 83228e4. ``amp`` meets its rows at every crossing on both kits. The lowest phase margin is at fast and hot on the low supply on both kits, and on SG13G2 also with fast passives on the slow transistors, because gm6 falls with temperature faster than gm1 and the bcs capacitors are 10 percent smaller.
+The specification's ranges (3.0 V to 3.6 V, -40 C to 85 C) allow crossings that the three corners do not cover. They were run once, outside CI, on the extracted netlists with ``signoff sim signoff/crossings_KIT.toml amp_dc amp_swing --corner CORNER -j 2`` at commit 995aa99. ``amp`` meets its rows at every crossing on both kits. The lowest phase margin of the crossings is at fast and hot on the low supply on both kits (76.7 deg and 75.7 deg), and on SKY130 the ff_cold corner is lower still (74.3 deg).
+
+The highest margin is at ss_cold, where MZ has the least overdrive. On SKY130 V(X) is 1.84 V there against an abs(Vth) of 1.41 V, so Rz is 55.7 kOhm and the zero 1/(2 pi CC (Rz - 1/gm6)) falls to 3.1 MHz, twice the unity-gain frequency of 1.59 MHz. The phase at the unity-gain frequency is then -79 deg, and the margin reads 101 deg. V(X), Vth, Rz and the zero come from the copy of ``amp_op`` described under Nulling resistor, run on the schematic at the ss_cold crossing, and the unity-gain frequency and phase from the table below. Because the overdrive of MZ is only 0.43 V there, Rz rises steeply with any further fall of V(X).
 
 .. list-table:: amp at the crossings, post-layout
    :header-rows: 1
@@ -330,64 +419,64 @@ The specification's ranges (3.0 V to 3.6 V, -40 C to 85 C) allow crossings that 
      - ss, 3.0 V, -40 C, slow passives
      - SKY130
      - 85.54
-     - 1.37
-     - 70.8
+     - 1.59
+     - 100.9
      - 85.44
-     - 78.10
+     - 78.09
    * - ss_cold
      - ss, 3.0 V, -40 C, slow passives
      - SG13G2
      - 95.23
-     - 1.16
-     - 73.8
+     - 1.18
+     - 86.3
      - 92.75
      - 92.08
    * - ff_hot_low
      - ff, 3.0 V, 85 C, fast passives
      - SKY130
      - 80.99
-     - 1.37
-     - 64.6
-     - 80.82
+     - 1.38
+     - 76.7
+     - 80.81
      - 72.83
    * - ff_hot_low
      - ff, 3.0 V, 85 C, fast passives
      - SG13G2
      - 94.05
-     - 1.19
-     - 66.9
+     - 1.20
+     - 75.7
      - 91.71
      - 88.52
    * - ss_low_rc
      - ss, 3.0 V, 85 C, fast passives
      - SKY130
-     - 81.07
-     - 1.26
-     - 66.4
+     - 81.06
+     - 1.29
+     - 81.5
      - 80.80
      - 73.09
    * - ss_low_rc
      - ss, 3.0 V, 85 C, fast passives
      - SG13G2
      - 94.62
-     - 1.13
-     - 67.7
+     - 1.15
+     - 78.6
      - 92.28
      - 88.97
    * - ff_high_rc
      - ff, 3.6 V, -40 C, slow passives
      - SKY130
      - 87.31
-     - 1.50
-     - 69.2
+     - 1.51
+     - 79.9
      - 86.42
      - 84.35
    * - ff_high_rc
      - ff, 3.6 V, -40 C, slow passives
      - SG13G2
      - 95.55
-     - 1.22
-     - 73.2
+     - 1.23
+     - 80.5
      - 92.76
      - 94.44
 
