@@ -8,7 +8,7 @@ Design
 
 An NMOS input pair (M1, M2) works into a PMOS mirror (M3, M4). The first-stage output X drives the PMOS common-source device M6, which works against the NMOS sink M7. The bias mirror takes IBIAS into the diode M8 and sets the tail current in M5 and the second-stage current in M7. The Miller capacitor runs from OUT to the node XM, and the nulling resistor MZ joins XM to X. The capacitor is built in two sections, CM1 and CM2, which take the C1 and C2 unit counts of the integrator at the build's N (``capacitors.split`` in ``specs/column.yaml``), so that the sections of C1 can be switched with C1 itself. At N = 2 each section has 8 units, at N = 8 CM1 has 14 and CM2 has 2, and at N = 1 CM1 is empty. In ``amp`` both sections end on XM, and CC below means their sum. In the integrator amplifiers ``amp_n2`` to ``amp_n8`` CM1 ends on its own port X1, and the integrator's PHI_MIL switch joins X1 to XM (``doc/integrator.rst``).
 
-MZ is a PMOS in triode with its gate on VSSA and its n-well on VDDA. It carries no DC current, so both of its ends sit at V(X), and its resistance Rz is set by V(X) against a threshold that the back-gate bias VDDA - V(X) raises. It is drawn by the same common-centroid generator as the other devices, and because V(X) is set by M6, Rz moves in the same direction as 1/gm6 over the corners. Without MZ the Miller capacitor leaves a right-half-plane zero at gm6/(2 pi CC), 15.5 MHz on SKY130 at tt. With MZ in series the zero moves to 1/(2 pi CC (Rz - 1/gm6)) in the left half plane, because Rz exceeds 1/gm6 at every corner and crossing, and it adds phase at the unity-gain frequency (see Nulling resistor below). MZ was added because the integrator's loop margin in reset fell below its 60 deg limit after extraction at ff_cold on SKY130 (``doc/integrator_loop.rst``).
+MZ is a PMOS in triode with its gate on VSSA and its n-well on VDDA. It carries no DC current, so both of its ends sit at V(X), and its resistance Rz is set by V(X) against a threshold that the back-gate bias VDDA - V(X) raises. It is drawn by the same common-centroid generator as the other devices, and because V(X) is set by M6, Rz moves in the same direction as 1/gm6 over the corners. Without MZ the Miller capacitor leaves a right-half-plane zero at gm6/(2 pi CC), 15.5 MHz on SKY130 at tt. With MZ in series the zero moves to 1/(2 pi CC (Rz - 1/gm6)) in the left half plane, because Rz exceeds 1/gm6 at every corner and crossing, and it adds phase at the unity-gain frequency (see Nulling resistor below). MZ was added at commit 87ca059 to keep the loop margins of the integrators in reset above their 60 deg limit after extraction at ff_cold on SKY130 (``doc/integrator_loop.rst``). With it the lowest extracted margin there is 66.1 deg, for ``integrator_n1`` in reset, from ``signoff sim signoff/column_sky130.toml loop --corner ff_cold -j 2`` at commit 995aa99.
 
 M6 uses the unit of M3 and M4, and its current is 5 times theirs as M7 is 2.5 times M5, so the drain of M4 sits at the drain voltage of M3 and the systematic offset stays under 0.03 mV on both kits.
 
