@@ -88,20 +88,34 @@ XL8 sum8 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_
 XH8 out8 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
 
 * start every loop at VCOM and every amplifier near its operating point, without which Newton does not
-* converge. The nets inside the amplifier are named as the
-* schematic (xN.xamp.x) and the extracted netlist (xN.xamp_x) name them, and ngspice ignores the names
-* that the run does not have with a warning.
+* converge. The nets inside the amplifier are named as the schematic (xN.xamp.x) and the extracted netlist
+* (xN.xamp_x) name them, and ngspice ignores a name that the run does not have with a warning. It refuses
+* a node set with an expression on a missing node, though, so the extracted names of the two nets that
+* follow VDD also get a node of their own in a schematic run, through 1 POhm to ground.
 .nodeset v(out1)=1.65 v(fb1)=1.65 v(sum1)=1.65 v(out2)=1.65 v(fb2)=1.65 v(sum2)=1.65
 .nodeset v(out4)=1.65 v(fb4)=1.65 v(sum4)=1.65 v(out8)=1.65 v(fb8)=1.65 v(sum8)=1.65
 .nodeset v(ib1)=0.7 v(ib2)=0.7 v(ib4)=0.7 v(ib8)=0.7
-.nodeset v(x1.xamp.x)={vdd-0.6} v(x1.xamp.d1)={vdd-0.6} v(x1.xamp.tail)=0.7
-.nodeset v(x2.xamp.x)={vdd-0.6} v(x2.xamp.d1)={vdd-0.6} v(x2.xamp.tail)=0.7
-.nodeset v(x4.xamp.x)={vdd-0.6} v(x4.xamp.d1)={vdd-0.6} v(x4.xamp.tail)=0.7
-.nodeset v(x8.xamp.x)={vdd-0.6} v(x8.xamp.d1)={vdd-0.6} v(x8.xamp.tail)=0.7
-.nodeset v(x1.xamp_x)={vdd-0.6} v(x1.xamp_d1)={vdd-0.6} v(x1.xamp_tail)=0.7
-.nodeset v(x2.xamp_x)={vdd-0.6} v(x2.xamp_d1)={vdd-0.6} v(x2.xamp_tail)=0.7
-.nodeset v(x4.xamp_x)={vdd-0.6} v(x4.xamp_d1)={vdd-0.6} v(x4.xamp_tail)=0.7
-.nodeset v(x8.xamp_x)={vdd-0.6} v(x8.xamp_d1)={vdd-0.6} v(x8.xamp_tail)=0.7
+.nodeset v(x1.xamp.x)=2.7 v(x1.xamp.d1)=2.7 v(x1.xamp.tail)=0.7
+.nodeset v(x2.xamp.x)=2.7 v(x2.xamp.d1)=2.7 v(x2.xamp.tail)=0.7
+.nodeset v(x4.xamp.x)=2.7 v(x4.xamp.d1)=2.7 v(x4.xamp.tail)=0.7
+.nodeset v(x8.xamp.x)=2.7 v(x8.xamp.d1)=2.7 v(x8.xamp.tail)=0.7
+.nodeset v(x1.xamp_tail)=0.7 v(x2.xamp_tail)=0.7 v(x4.xamp_tail)=0.7 v(x8.xamp_tail)=0.7
+.nodeset v(x1.xamp_x)={vdd-0.6}
+.nodeset v(x1.xamp_d1)={vdd-0.6}
+.nodeset v(x2.xamp_x)={vdd-0.6}
+.nodeset v(x2.xamp_d1)={vdd-0.6}
+.nodeset v(x4.xamp_x)={vdd-0.6}
+.nodeset v(x4.xamp_d1)={vdd-0.6}
+.nodeset v(x8.xamp_x)={vdd-0.6}
+.nodeset v(x8.xamp_d1)={vdd-0.6}
+RNS1X x1.xamp_x 0 1e15
+RNS1D1 x1.xamp_d1 0 1e15
+RNS2X x2.xamp_x 0 1e15
+RNS2D1 x2.xamp_d1 0 1e15
+RNS4X x4.xamp_x 0 1e15
+RNS4D1 x4.xamp_d1 0 1e15
+RNS8X x8.xamp_x 0 1e15
+RNS8D1 x8.xamp_d1 0 1e15
 
 .control
 set num_threads=1

@@ -2,11 +2,12 @@
 
 import math
 import re
+import shutil
 import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_roic
 
 STUDIES = {"sky130A": "signoff/study_sky130.toml", "ihp-sg13g2": "signoff/study_sg13g2.toml"}
 CHECKED = "n2 reset_ref"
@@ -124,20 +125,44 @@ def test_garbled_step_log_fails(text):
 
 
 # the probe against a second simulation
-@pytest.mark.parametrize("kit", STUDIES)
-def test_loop_margin_matches_step_overshoot(builds, kit, tmp_path):
-    build = builds(kit).parents[1]
-
-    print(f"running loop and loop_step at tt on the schematic with {STUDIES[kit]}")
-    out = tmp_path / "signoff"
+def probe_and_step(kit, build, out, misses=False):
+    """(margin of CHECKED, step overshoot) from one schematic run of loop and loop_step at tt. With misses set,
+    loop_pm may miss, as it must under a fault, but every run must still give its values."""
+    print(f"running loop and loop_step at tt on the schematic of {build} with {STUDIES[kit]}")
     command = ["signoff", "sim", STUDIES[kit], "loop", "loop_step", "--schematic", "--corner", "tt",
                "-D", f"build={build}", "--out", str(out), "-j", "2"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    assert result.returncode == 0, f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}"
-
-    # compare the margin of the configuration that the step bench closes
+    report = f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}"
+    if misses:
+        assert result.returncode in (0, 1) and "not measured" not in result.stdout, report
+    else:
+        assert result.returncode == 0, report
     margin = read_margins((out / "spec" / "loop" / "tt" / "run.log").read_text())[CHECKED]
     overshoot = read_overshoot((out / "spec" / "loop_step" / "tt" / "run.log").read_text())
     print(f"{kit}: {CHECKED} margin {margin:.1f} deg, step overshoot {overshoot:.3f} percent, "
           f"implied margin {step_margin(overshoot):.1f} deg")
+    return margin, overshoot
+
+
+@pytest.mark.parametrize("kit", STUDIES)
+def test_loop_margin_matches_step_overshoot(builds, kit, tmp_path):
+    # the built design does not overshoot, so this bounds the margin from below
+    margin, overshoot = probe_and_step(kit, builds(kit).parents[1], tmp_path / "signoff")
+    assert agrees(margin, overshoot)
+
+
+@pytest.mark.parametrize("kit", STUDIES)
+def test_shrunk_miller_margin_matches_step_overshoot(kit, tmp_path):
+    # a copy of the spec with the miller_shrunk fault overshoots, so the margin is checked from both sides
+    copy = tmp_path / "src"
+    (copy / "specs").mkdir(parents=True)
+    shutil.copy(ROOT / "specs" / "column.yaml", copy / "specs" / "column.yaml")
+    print("applying tests/faults/miller_shrunk.patch to a copy of the spec")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "miller_shrunk.patch")], cwd=copy,
+                   check=True)
+    build = tmp_path / "build"
+    result = run_roic("build", "--kit", kit, "--spec", copy / "specs" / "column.yaml", "--split", 2, "--out", build)
+    assert result.returncode == 0, result.stderr
+    margin, overshoot = probe_and_step(kit, build, tmp_path / "signoff", misses=True)
+    assert overshoot > 0
     assert agrees(margin, overshoot)

@@ -183,8 +183,8 @@ def test_every_built_cell_passes(split_builds, kit, split):
 
 @pytest.mark.parametrize("kit", KITS)
 def test_device_count_matches_a_hand_count(builds, kit):
-    # a MOS array of U units in R rows has R + 2 rows of 2 U / R + 2 gates; the Miller capacitor adds its core
-    # and its ring of dummy units
+    # a MOS array of U units in R rows has R + 2 rows of 2 U / R + 2 gates, the nulling resistor is one such array,
+    # and the Miller capacitor adds its core and its ring of dummy units
     import yaml
     sizes = yaml.safe_load(SPEC.read_text())["amp"][kit]
 
@@ -196,7 +196,8 @@ def test_device_count_matches_a_hand_count(builds, kit):
     pair = gates("input_pair", 2 * sizes["input_pair"]["units"])
     load = gates("load_mirror", sum(sizes["load_mirror"]["units"]))
     stage = gates("output_stage", sizes["output_stage"]["units"])
-    amp = mirror + pair + load + stage + (sizes["miller"]["columns"] + 2) * (sizes["miller"]["rows"] + 2)
+    nulling = gates("miller_resistor", sizes["miller_resistor"]["units"])
+    amp = mirror + pair + load + stage + nulling + (sizes["miller"]["columns"] + 2) * (sizes["miller"]["rows"] + 2)
     print(f"hand count: current_mirror {mirror}, diff_pair {pair}, amp {amp}")
     for cell, count in (("current_mirror", mirror), ("diff_pair", pair), ("amp", amp)):
         assert check_gds(builds(kit) / "gds" / f"{cell}.gds", kits.load(kit)) == {cell: (count, [])}

@@ -37,12 +37,13 @@ def _unit_length(kit, w, capacitance):
         (card["area"] * width + 2 * card["perimeter"])
 
 
-# Capacitance in fF at tt that CM1 needs beyond (N k - 1) CM2, for the strays that stay on X when PHI_MIL
-# opens: the gate-drain capacitance of M6, the OUT-X wiring, and CM1's coupling to X through the floating X1.
-# Measured with the miller_split study bench on the extracted cells before these were added.
+# Capacitance in fF at tt that CM1 needs beyond (N k - 1) CM2, for the strays that stay on X and XM when
+# PHI_MIL opens: the gate-drain capacitance of M6, the OUT-X wiring, and CM1's coupling to XM through the
+# floating X1. Measured with the miller_split study bench on the extracted cells, and measured again once
+# the nulling resistor was added.
 STRAY_FF = {
-    "sky130A": {2: 114.9, 4: 299.3, 8: 634.4},
-    "ihp-sg13g2": {2: 164.4, 4: 377.5, 8: 700.8},
+    "sky130A": {2: 117.8, 4: 309.8, 8: 659.2},
+    "ihp-sg13g2": {2: 164.4, 4: 392.2, 8: 733.0},
 }
 
 
