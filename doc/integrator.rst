@@ -14,11 +14,11 @@ The Miller capacitor is split in the same way. Both sections hang from the Mille
 
 The lines leave the summing node while it still lags, and that charge divides by C2 in one integration and by C1 + C2 in the other. The reference integration must therefore have k times the C_F w_u of the signal integration, with k from ``roic.model.miller_trim``. Its C_F is C2 against N C2, and its Miller capacitor CM2 against CM1 + CM2, so (CM1 + CM2)/CM2 = N k and CM1/CM2 = N k - 1 (``roic.model.miller_ratio``). k is set by the bolometer conductance G (three bolometers of ``bolometer_kohm`` in parallel, 20 uS), the line capacitance ``line_pf`` (2 pF) and T_INT (8 us) of ``operating_point`` in ``specs/column.yaml``.
 
-The ratio that counts is the effective one, with every capacitance from OUT to X and XM included, and CM2 is not alone there. The nulling resistor is about 33 kOhm, so at the frequencies of the ramp X and XM are one node for this purpose. The gate-drain capacitance of M6 and the OUT-X wiring stay on X in both integrations. While PHI_MIL is low, CM1 also reaches X through its floating node X1, which the Miller array's X1 and X2 lanes and buses couple to X by about 50 to 60 fF on SKY130. These strays take 20 to 40 percent off the ratio, so the 16-unit Miller array cannot make it by itself. A trim capacitor CMT in its own array (``amp_nN_trim``) is added in parallel with CM1. It holds an even number of units no larger than a Miller unit, sized from the kit's model card figures so that CM1 + CMT = (N k - 1) CM2 plus a stray allowance. The allowance (``STRAY_FF`` in ``roic.cells.integrator``) was measured with the ``miller_split_n2``, ``_n4`` and ``_n8`` study testbenches and set in two steps until the effective ratio fell within 1 percent of the target, first (N - 1) k and, from commit ced6720, N k - 1 with the same allowance.
+The ratio that counts is the effective one, with every capacitance from OUT to X and XM included, and CM2 is not alone there. The nulling resistor is about 33 kOhm, so at the frequencies of the ramp X and XM are one node for this purpose. The gate-drain capacitance of M6 and the OUT-X wiring stay on X in both integrations. While PHI_MIL is low, CM1 also reaches X through its floating node X1, which the Miller array's X1 and X2 lanes and buses couple to X by about 50 to 60 fF on SKY130. These strays take 20 to 40 percent off the ratio, so the 16-unit Miller array cannot make it by itself. A trim capacitor CMT in its own array (``amp_nN_trim``) is added in parallel with CM1. It holds an even number of units no larger than a Miller unit, sized from the kit's model card figures so that CM1 + CMT = (N k - 1) CM2 plus a stray allowance. The allowance (``STRAY_FF`` in ``roic.cells.integrator``) was measured with the ``miller_split_n2``, ``_n4`` and ``_n8`` study testbenches and set in two steps until the effective ratio fell within 1 percent of the target, first (N - 1) k and, from commit ced6720, N k - 1 with the same allowance. A third step followed the nulling resistor (commit 0e4d5db).
 
 Each testbench holds two copies of the extracted integrator in reset with C1 in, one with PHI_MIL high and one with it low, and closes their loops through 1 GOhm at DC only. At 100 kHz the open-loop gain is gm1/(w C_M), so the ratio of the two gains less one is CM1/CM2 with every stray counted. Each split has its own deck, because the SG13G2 operating point of six copies in one deck does not converge.
 
-.. list-table:: Miller trim at tt, commit ced6720
+.. list-table:: Miller trim at tt, commit 0e4d5db
    :header-rows: 1
 
    * - Kit
@@ -32,53 +32,53 @@ Each testbench holds two copies of the extracted integrator in reset with C1 in,
    * - SKY130
      - 2
      - 1.0247
-     - 114.9
-     - 4 x 31.7 fF (3.83 um)
-     - 1.2662
-     - 1.0208
-     - -0.38
+     - 117.8
+     - 4 x 32.4 fF (3.875 um)
+     - 1.2722
+     - 1.0242
+     - -0.05
    * - SKY130
      - 4
      - 3.1481
-     - 299.3
-     - 6 x 55.9 fF (5.135 um)
-     - 4.4080
-     - 3.1333
-     - -0.47
+     - 309.8
+     - 6 x 57.6 fF (5.215 um)
+     - 4.4509
+     - 3.1427
+     - -0.17
    * - SKY130
      - 8
      - 7.6914
-     - 634.4
-     - 14 x 51.2 fF (4.91 um)
-     - 13.0230
-     - 7.6455
-     - -0.60
+     - 659.2
+     - 14 x 53.0 fF (5.0 um)
+     - 13.2391
+     - 7.6725
+     - -0.25
    * - SG13G2
      - 2
      - 1.0247
      - 164.4
      - 4 x 44.3 fF (5.38 um)
      - 1.3463
-     - 1.0268
-     - +0.21
+     - 1.0253
+     - +0.06
    * - SG13G2
      - 4
      - 3.1481
-     - 377.5
-     - 8 x 52.0 fF (5.835 um)
-     - 4.6271
-     - 3.1251
-     - -0.73
+     - 392.2
+     - 8 x 53.8 fF (5.935 um)
+     - 4.6828
+     - 3.1389
+     - -0.29
    * - SG13G2
      - 8
      - 7.6914
-     - 700.8
-     - 14 x 56.4 fF (6.08 um)
-     - 13.1785
-     - 7.6335
-     - -0.75
+     - 733.0
+     - 14 x 58.7 fF (6.205 um)
+     - 13.4329
+     - 7.6621
+     - -0.38
 
-The effective ratios come from ``signoff sim signoff/study_KIT.toml miller_split_n2 miller_split_n4 miller_split_n8 --corner tt`` on the build of commit ced6720, and the model card ratios from its build report. Before the trim (commit 46a930f), the same testbenches gave 0.814, 2.212 and 4.486 on SKY130 and 0.745, 2.083 and 4.391 on SG13G2 (20 to 42 percent low), so the allowance is as large as a third of CM1 at N = 8. ``integrator_n1`` has no split and no trim.
+The effective ratios come from ``signoff sim signoff/study_KIT.toml miller_split_n2 miller_split_n4 miller_split_n8 --corner tt`` on the build of commit 0e4d5db, and the model card ratios from its build report. The nulling resistor of ``amp`` (commit 87ca059) put 44 fF (SKY130) and 109 fF (SG13G2) of gate capacitance on X and XM and left the effective ratios 1.9 and 2.2 percent low at N = 8, so the allowances at N = 4 and 8 were measured again (and at N = 2 on SKY130). At commit ced6720, before the resistor, the errors were -0.38 to -0.75 percent. Before the trim (commit 46a930f), the same testbenches gave 0.814, 2.212 and 4.486 on SKY130 and 0.745, 2.083 and 4.391 on SG13G2 (20 to 42 percent low), so the allowance is as large as a third of CM1 at N = 8. ``integrator_n1`` has no split and no trim.
 
 The allowance is a measured figure and holds only for this layout. A change to the amplifier, the Miller array or the cell's wiring must be followed by the three testbenches, and ``tests/test_integrator.py`` runs them on both kits and fails beyond 1 percent. Note that the allowance was set at tt. The strays and the MIM units do not track across corners, so the effective ratio moves at the other corners, which these testbenches can show with ``--corner``.
 
