@@ -98,7 +98,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The lines leave the summing node while it lags by v_x, so C_line v_x never reaches the feedback capacitor and is divided by C2 in one integration and by C1 + C2 in the other. The gain ratio is 0.997 at N = 2 and 0.982 at N = 8.
      - medium
      - The C2 Miller sections are smaller than the plain ratio by k = (G + N C_line/T_INT)/(G + C_line/T_INT), 1.012 at N = 2 and 1.086 at N = 8, with a trim unit where needed.
-     - The equal-gain condition is CM1/CM2 = N k - 1 (``roic.model.miller_ratio``). The integrators reach it within 0.75 percent on both kits after extraction, strays on X included, with ``signoff sim signoff/study_KIT.toml miller_split_n2 miller_split_n4 miller_split_n8 --corner tt`` at commit ced6720 (``doc/integrator.rst``). The hand-model gain-ratio test still misses, under ``roic:check:hand_model``.
+     - The equal-gain condition is CM1/CM2 = N k - 1 (``roic.model.miller_ratio``). The integrators reach it within 0.4 percent on both kits after extraction, strays on X and XM included, with ``signoff sim signoff/study_KIT.toml miller_split_n2 miller_split_n4 miller_split_n8 --corner tt`` at commit 0e4d5db (``doc/integrator.rst``), and ``tests/test_integrator.py`` runs the same testbenches with a 1 percent limit. The hand-model gain-ratio test still misses, under ``roic:check:hand_model``.
    * - T4
      - The CI table undercounted runs. Each kit makes about 340 runs, which did not fit 60 minutes on 2 cores at the cost first assumed.
      - medium

@@ -3,8 +3,8 @@
 from ..cell import Cell, Device
 from ..layout.draw import Drawing
 from ..layout.mim import mim_array
-from ..layout.route import TRUNK, TRUNK_PITCH, trunks
-from ..layout.shapes import guard_ring, thick_oxide, via_stack
+from ..layout.route import TRUNK, TRUNK_PITCH, close_block, trunks
+from ..layout.shapes import via_stack
 from .primitives import common_centroid, current_mirror, diff_pair
 
 PORTS = ["VDDA", "VSSA", "INP", "INN", "OUT", "IBIAS"]
@@ -104,14 +104,7 @@ def amp(kit, name, size, sections, parts=None, switched=False, trim=None):
         drawing.rect(plate, (sections_x[0] - pad, placed["XM"][0] - pad, sections_x[1] + pad, placed["XM"][0] + pad))
 
     # outer p-tap ring tied to VSSA, one thick-oxide marker over the cell
-    inner = drawing.bbox()
-    inner = (inner[0] - kit.CLEARANCE, inner[1] - kit.CLEARANCE, inner[2] + kit.CLEARANCE, inner[3] + kit.CLEARANCE)
-    outer = guard_ring(drawing, "p", inner)
-    vssa_y, vssa_x0, vssa_x1 = placed["VSSA"]
-    ring_x = inner[0] - kit.RING // 2
-    drawing.rect("m4", (ring_x - 200, vssa_y - TRUNK // 2, vssa_x1, vssa_y + TRUNK // 2))
-    via_stack(drawing, ring_x, vssa_y, "m1", "m4")
-    thick_oxide(drawing, outer)
+    outer = close_block(drawing, placed["VSSA"])
 
     # port pins on the trunks
     for port in ports:

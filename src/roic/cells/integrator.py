@@ -5,8 +5,8 @@ import math
 from ..cell import Cell
 from ..layout.draw import Drawing
 from ..layout.mim import unit_capacitance
-from ..layout.route import TRUNK, trunks
-from ..layout.shapes import guard_ring, thick_oxide, via_stack
+from ..layout.route import TRUNK, close_block, trunks
+from ..layout.shapes import via_stack
 from ..model import miller_ratio
 from .amp import amp
 from .capacitors import cint, split_units
@@ -197,15 +197,7 @@ def integrator(kit, spec, split, parts):
             drawing.rect(plate, (min(xs) - pad, trunk_y - pad, max(xs) + pad, trunk_y + pad))
 
     # outer p-tap ring tied to VSSA, one thick-oxide marker over the cell
-    inner = drawing.bbox()
-    inner = (inner[0] - kit.CLEARANCE, inner[1] - kit.CLEARANCE, inner[2] + kit.CLEARANCE, inner[3] + kit.CLEARANCE)
-    inner = tuple(value - value % kit.GRID for value in inner)
-    outer = guard_ring(drawing, "p", inner)
-    vssa_y, _x0, vssa_x1 = placed["VSSA"]
-    ring_x = inner[0] - kit.RING // 2
-    drawing.rect("m4", (ring_x - 200, vssa_y - TRUNK // 2, vssa_x1, vssa_y + TRUNK // 2))
-    via_stack(drawing, ring_x, vssa_y, "m1", "m4")
-    thick_oxide(drawing, outer)
+    outer = close_block(drawing, placed["VSSA"], snap=True)
 
     # port pins at the left end of their trunks
     for port in cell.ports:
