@@ -188,7 +188,23 @@ The figures are read from each run's ``run.log``, where every margin follows its
 Step cross-check
 ----------------
 
-``benches/loop_step.sp`` closes ``integrator_n2`` in the reset before the reference integration, with the same lines and hold capacitors as that phase, and steps the integrator's VCOM pin by 10 mV. ``tests/test_loop.py`` runs both benches at tt on the schematic, converts the overshoot into the margin that a two-pole loop needs for it, and requires the probe's margin within 10 deg of that value. A margin off by 20 deg fails it. Above 76.4 deg a two-pole loop does not overshoot, so a step without overshoot bounds the margin from below only.
+``benches/loop_step.sp`` closes ``integrator_n2`` in the reset before the reference integration, with the same lines and hold capacitors as that phase, and steps the integrator's VCOM pin by 10 mV. A two-pole loop with a margin above 76.4 deg does not overshoot, and the built integrators do not, so on them the step bounds the margin from below only. ``tests/test_loop.py`` therefore builds a copy of the spec with the ``miller_shrunk`` fault applied, runs both benches at tt on its schematic, converts the overshoot into the margin that a two-pole loop needs for it, and requires the probe's margin within 10 deg of that value. A margin off by 20 deg fails it.
+
+.. list-table:: Step cross-check on the miller_shrunk copy, tt, schematic, ``tests/test_loop.py`` at commit 0e4d5db
+   :header-rows: 1
+
+   * - Kit
+     - Probe margin, integrator_n2 reset_ref (deg)
+     - Overshoot (percent)
+     - Margin implied by the overshoot (deg)
+   * - SKY130
+     - 63.7
+     - 5.83
+     - 63.6
+   * - SG13G2
+     - 56.3
+     - 11.42
+     - 57.0
 
 Cost
 ----

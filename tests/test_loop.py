@@ -145,15 +145,9 @@ def probe_and_step(kit, build, out, misses=False):
 
 
 @pytest.mark.parametrize("kit", STUDIES)
-def test_loop_margin_matches_step_overshoot(builds, kit, tmp_path):
-    # the built design does not overshoot, so this bounds the margin from below
-    margin, overshoot = probe_and_step(kit, builds(kit).parents[1], tmp_path / "signoff")
-    assert agrees(margin, overshoot)
-
-
-@pytest.mark.parametrize("kit", STUDIES)
 def test_shrunk_miller_margin_matches_step_overshoot(kit, tmp_path):
-    # a copy of the spec with the miller_shrunk fault overshoots, so the margin is checked from both sides
+    # the built design does not overshoot, which would bound its margin from below only, so the check runs on a
+    # copy of the spec with the miller_shrunk fault, which overshoots and is checked from both sides
     copy = tmp_path / "src"
     (copy / "specs").mkdir(parents=True)
     shutil.copy(ROOT / "specs" / "column.yaml", copy / "specs" / "column.yaml")

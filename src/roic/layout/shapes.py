@@ -16,17 +16,21 @@ def via_stack(drawing, x, y, first, second):
         drawing.rect(cut, (x - half, y - half, x + half, y + half))
 
 
-def _contacts(drawing, horizontal, fixed, start, stop):
-    """Tap cuts along the centre line of a tap of width RING."""
+def _contacts(drawing, horizontal, fixed, start, stop, corners=0):
+    """Tap cuts along the centre line of a tap of width RING. corners is the width of a crossing tap of cuts at
+    each end; the row then starts a cut space clear of that tap's cuts."""
     kit = drawing.kit
     for cut, size, space in kit.TAP_CUTS:
-        count = (stop - start - size) // (size + space) + 1
-        begin = start + (stop - start - (count - 1) * (size + space) - size) // 2
+        # one grid step more, for the rounding of the first cut below
+        clear = max(0, space - (corners - size) // 2) + kit.GRID if corners else 0
+        low, high = start + clear, stop - clear
+        count = (high - low - size) // (size + space) + 1
+        begin = low + (high - low - (count - 1) * (size + space) - size) // 2
         begin -= begin % kit.GRID
         for index in range(count):
-            low = begin + index * (size + space)
-            box = (low, fixed - size // 2, low + size, fixed + size // 2) if horizontal else \
-                (fixed - size // 2, low, fixed + size // 2, low + size)
+            edge = begin + index * (size + space)
+            box = (edge, fixed - size // 2, edge + size, fixed + size // 2) if horizontal else \
+                (fixed - size // 2, edge, fixed + size // 2, edge + size)
             drawing.rect(cut, box)
 
 
@@ -64,10 +68,10 @@ def guard_ring(drawing, kind, inner):
         for layer in kit.TAP_LAYERS:
             drawing.rect(layer, side)
 
-    # contacts along each side, clear of the corners
+    # contacts along each side; the top and bottom rows stay a cut space clear of the side columns' cuts
     for horizontal, fixed, start, stop in ((True, y0 - ring // 2, x0, x1), (True, y1 + ring // 2, x0, x1),
                                            (False, x0 - ring // 2, y0, y1), (False, x1 + ring // 2, y0, y1)):
-        _contacts(drawing, horizontal, fixed, start, stop)
+        _contacts(drawing, horizontal, fixed, start, stop, corners=ring if horizontal else 0)
 
     # implant and well
     for side in sides:
