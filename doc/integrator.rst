@@ -497,7 +497,7 @@ The specification's ranges allow corners that the three sign-off corners do not 
    * - ss_cold
      - ss, 3.0 V, -40 C, high
      - 86.5 (integrator_n1, reset_sig)
-     - SG_SS_COLD
+     - 77.5 (integrator_n1, reset_ref), 8 of 24 configurations
    * - ff_hot_low
      - ff, 3.0 V, 85 C, low
      - 70.1 (integrator_n1, reset_sig)
@@ -511,4 +511,6 @@ The specification's ranges allow corners that the three sign-off corners do not 
      - 72.4 (integrator_n1, reset_ref)
      - 73.6 (integrator_n1, reset_ref)
 
-The lowest margin at every crossing is above that of ff_cold (66.2 deg on SKY130, 69.2 deg on SG13G2), so the crossings break no row. At ff_hot_low the fast transistors run at the low supply and high temperature, where gm6 falls faster than gm1, as in the amplifier's own crossings (``doc/amp.rst``). SG13G2_SS_COLD_NOTE
+The lowest margin at every crossing is above that of ff_cold (66.2 deg on SKY130, 69.2 deg on SG13G2), so the crossings break no row. At ff_hot_low the fast transistors run at the low supply and high temperature, where gm6 falls faster than gm1, as in the amplifier's own crossings (``doc/amp.rst``).
+
+The SG13G2 run at ss_cold did not finish. Its node sets follow VDD but not temperature, so at -40 C on the low supply the Newton iterations miss and every operating point falls back to gmin stepping and a transient run. The run was stopped after 40 min, when it had printed the two phases of the reference half of the row: 77.5 deg in reset_ref and 145.2 deg or no crossing in the reference integration. The slow, cold crossing is the one with the most margin on SKY130 (86.5 deg) and in the amplifier's own crossings.
