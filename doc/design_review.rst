@@ -43,7 +43,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The hand-model ratio check divided 0 by 0 with R_CDS = R_B, and plain equation (2) was off by up to 21 percent from switch resistance alone.
      - medium
      - The ratio is measured with equal currents in both integrations, and the hand value includes switch resistance and ramp lag.
-     - ``roic.model`` carries switch resistance, ramp lag and line charge, and ``tests/test_integrate.py`` measures the ratio with R_S = R_CDS = 145 kOhm. The tests run ``signoff sim signoff/study_KIT.toml integrate cint_ratio --schematic --corner tt`` and miss every limit on both kits at commit 70dca54 (``doc/integrator.rst``), so they stand as listed misses under ``roic:check:hand_model``.
+     - ``roic.model`` carries switch resistance, ramp lag and line charge, and ``tests/test_integrate.py`` measures the ratio with R_S = R_CDS = 145 kOhm. The tests run ``signoff sim signoff/study_KIT.toml integrate cint_ratio --schematic --corner tt`` and miss every limit on both kits at commit 70dca54 (``doc/integrator.rst``), and they still miss in CI at commit c87951a, so they stand as listed misses under ``roic:check:hand_model``.
    * - R7
      - I_S = VCOM/R_S is a hyperbola, so an R_S sweep showed 7 percent gain error at 0.6 V and 2.7 V even for an ideal column.
      - medium
@@ -103,7 +103,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The CI table undercounted runs. Each kit makes about 340 runs, which did not fit 60 minutes on 2 cores at the cost first assumed.
      - medium
      - Every run is counted, a bench prints all its configurations from one run, column benches are written for speed, and the cost of one residual run is measured when the column first exists.
-     - Stage times on 8 and 2 cores in ``doc/ci_times.rst``. The residual run is not built yet.
+     - Stage times on 2 cores in ``doc/ci_times.rst``: 45.8 min at commit c87951a with the integrators and their loop bench. The residual run is not built yet.
    * - T5
      - A make-before-break input unit put VCOM on the summing node through two closed switches at the end of each integration, and the float of LINE_B and LINE_C in the gap was understated.
      - low

@@ -475,6 +475,8 @@ The figures below come from ``signoff sim signoff/column_KIT.toml integrate --co
      - 1.75
      - 5.34
 
+With the nulling resistor, the last CI run that printed these rows (commit 808e3dd) gave V_REF, V_SIG and V_REF/V_SIG - 1 of 0.6552 V, 0.5881 V and +11.4 percent at N = 2 and 0.5649 V, 0.4780 V and +18.2 percent at N = 8 on SKY130, and 0.6028 V, 0.5451 V and +10.6 percent and 0.4721 V, 0.4404 V and +7.2 percent on SG13G2. The swings are 2 to 27 percent lower than in the table, most at N = 8, and the cause was not studied.
+
 After extraction the reference integration lags by 5 to 17 percent more than the signal integration. The wiring adds capacitance between OUT and X that stays connected when PHI_MIL opens, and at N = 8 it is comparable with the two units of CM2, so w_u of the reference integration is 5.4 times that of the signal integration instead of 8.6. This lowers V_REF, which hides part of the fixed charge in the ratio at N = 8.
 
 Cost
