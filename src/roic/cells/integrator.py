@@ -5,8 +5,7 @@ import math
 from ..cell import Cell
 from ..layout.draw import Drawing
 from ..layout.mim import unit_capacitance
-from ..layout.route import TRUNK, close_block, trunks
-from ..layout.shapes import via_stack
+from ..layout.route import MARGIN, close_block, land_buses, pin_ports, riser_x, spur, switch_columns, trunks
 from ..model import miller_ratio
 from .amp import amp
 from .capacitors import cint, split_units
@@ -14,12 +13,9 @@ from .switch import switch
 
 PORTS = ["VDDA", "VSSA", "VCOM", "IBIAS", "SUM", "OUT", "FB", "PHI_RST", "PHI_C1", "PHI_MIL"]
 PLAIN_PORTS = PORTS[:8]
-SWITCH_PORTS = ["A", "B", "PHI", "VDDA", "VSSA"]
 
 # integrator trunks from the bottom up, the summing node on top beside the quiet VCOM
 TRUNK_ORDER = ["VSSA", "VDDA", "PHI_RST", "PHI_C1", "PHI_MIL", "IBIAS", "X1", "XM", "OUT", "FB", "B1", "T1", "VCOM", "SUM"]
-
-MARGIN = 1000  # nm between a channel of risers and the block it serves
 
 
 def trim_ratio(kit, spec, split):
@@ -123,38 +119,22 @@ def integrator(kit, spec, split, parts):
             ("PKB", park, "B1", "VCOM", "PHI_C1"),
             ("MIL", reset, "XM", "X1", "PHI_MIL"),
         ]
+    switch_nets = [(child, {"A": a, "B": b, "PHI": phase, "VDDA": "VDDA", "VSSA": "VSSA"})
+                   for _instance, child, a, b, phase in switches]
     cell.instances = [("AMP", amplifier, amp_nets), ("CINT", capacitor, cint_nets)]
-    for instance, child, a, b, phase in switches:
-        cell.instances.append((instance, child, {"A": a, "B": b, "PHI": phase, "VDDA": "VDDA", "VSSA": "VSSA"}))
+    cell.instances += [(switch[0], child, nets) for switch, (child, nets) in zip(switches, switch_nets)]
 
     drawing = Drawing(kit, name)
     pins = {}
 
     # switches in two columns of up to three, tops aligned, each column with a channel of risers at its left
     rows = 3
-    columns = [switches[index:index + rows] for index in range(0, len(switches), rows)]
-    switch_box = reset.drawing.bbox()
-    switch_w, switch_h = switch_box[2] - switch_box[0], switch_box[3] - switch_box[1]
+    columns = [switch_nets[index:index + rows] for index in range(0, len(switch_nets), rows)]
     capacitor_box = capacitor.drawing.bbox()
     band_top = capacitor_box[3] - capacitor_box[1]
     amp_ports = list(amplifier.ports)
     amp_channel = MARGIN + len(amp_ports) * kit.BUS_PITCH + MARGIN
-    x = amp_channel
-    for column in columns:
-        risers = len(column) * len(SWITCH_PORTS)
-        channel = x + MARGIN
-        x += MARGIN + risers * kit.BUS_PITCH + MARGIN
-        for row, (instance, child, a, b, phase) in enumerate(column):
-            sx, sy = x - switch_box[0], band_top - (row + 1) * switch_h - row * MARGIN - switch_box[1]
-            drawing.place(child.drawing, sx, sy)
-            nets = {"A": a, "B": b, "PHI": phase, "VDDA": "VDDA", "VSSA": "VSSA"}
-            for index, port in enumerate(SWITCH_PORTS):
-                riser = channel + (row * len(SWITCH_PORTS) + index) * kit.BUS_PITCH + kit.BUS // 2
-                riser -= riser % kit.GRID
-                y, x0, _x1 = child.drawing.trunk_ends[port]
-                _spur(drawing, riser, sx + x0 + 500, sy + y)
-                pins.setdefault(nets[port], []).append((riser, sy + y))
-        x += switch_w + MARGIN
+    x = switch_columns(drawing, columns, amp_channel, band_top, pins)
 
     # integrating capacitor at the right, its top on the band's top
     cint_x = x + MARGIN - capacitor_box[0]
@@ -169,40 +149,19 @@ def integrator(kit, spec, split, parts):
     ay = base + trunk_count * 1000 + 2000 - amp_box[1]
     drawing.place(amplifier.drawing, ax, ay)
     for index, port in enumerate(amp_ports):
-        riser = MARGIN + index * kit.BUS_PITCH + kit.BUS // 2
-        riser -= riser % kit.GRID
+        riser = riser_x(kit, MARGIN, index)
         y, x0, _x1 = amplifier.drawing.trunk_ends[port]
-        _spur(drawing, riser, ax + x0 + 500, ay + y)
+        spur(drawing, riser, ax + x0 + 500, ay + y)
         pins.setdefault(amp_nets[port], []).append((riser, ay + y))
 
     # trunks, then the capacitor buses up to theirs
     order = [net for net in TRUNK_ORDER if net in _nets(cell)]
     placed = trunks(drawing, pins, order, base)
-    plate = kit.MIM["bottom"]
-    landed = {}
-    for port, (bx, top) in capacitor.drawing.port_tops.items():
-        net, bus = cint_nets[port], cint_x + bx
-        trunk_y, x0, x1 = placed[net]
-        drawing.rect(plate, (bus - kit.BUS // 2, cint_y + top - 600, bus + kit.BUS // 2, trunk_y + 200))
-        via_stack(drawing, bus, trunk_y, "m4", plate)
-        drawing.rect("m4", (min(x0, bus - 500), trunk_y - TRUNK // 2, max(x1, bus + 500), trunk_y + TRUNK // 2))
-        placed[net] = (trunk_y, min(x0, bus - 500), max(x1, bus + 500))
-        landed.setdefault(net, []).append(bus)
+    land_buses(drawing, capacitor, cint_x, cint_y, cint_nets, placed)
 
-    # one strap across the pads of buses that land on one trunk, so no narrow notch is left between them
-    pad = kit.VIA_PADS[plate] // 2
-    for net, xs in landed.items():
-        if len(xs) > 1:
-            trunk_y = placed[net][0]
-            drawing.rect(plate, (min(xs) - pad, trunk_y - pad, max(xs) + pad, trunk_y + pad))
-
-    # outer p-tap ring tied to VSSA, one thick-oxide marker over the cell
+    # outer p-tap ring tied to VSSA, one thick-oxide marker over the cell, pins at the left end of the trunks
     outer = close_block(drawing, placed["VSSA"], snap=True)
-
-    # port pins at the left end of their trunks
-    for port in cell.ports:
-        y, x0, _x1 = placed[port]
-        drawing.pin("m4", (x0, y - TRUNK // 2, x0 + 1000, y + TRUNK // 2), port)
+    pin_ports(drawing, cell.ports, placed)
     drawing.outline = outer
     drawing.trunk_ends = placed
     cell.drawing = drawing
@@ -221,13 +180,6 @@ def integrator(kit, spec, split, parts):
 
 def _nets(cell):
     return {net for _instance, _child, nets in cell.instances for net in nets.values()}
-
-
-def _spur(drawing, riser, x, y):
-    """A block's m4 trunk carried left to a riser, with the cut onto the riser."""
-    kit = drawing.kit
-    drawing.rect("m4", (riser - 300, y - TRUNK // 2, x, y + TRUNK // 2))
-    via_stack(drawing, riser, y, "m3", "m4")
 
 
 def integrator_cells(kit, spec, parts):

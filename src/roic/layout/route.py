@@ -47,3 +47,75 @@ def close_block(drawing, vssa, snap=False):
     via_stack(drawing, ring_x, vssa_y, "m1", "m4")
     thick_oxide(drawing, outer)
     return outer
+
+
+MARGIN = 1000  # nm between a channel of risers and the block it serves
+
+
+def riser_x(kit, channel, index):
+    """x of the index-th m3 riser of a channel that starts at channel, on the kit's grid."""
+    riser = channel + index * kit.BUS_PITCH + kit.BUS // 2
+    return riser - riser % kit.GRID
+
+
+def spur(drawing, riser, x, y):
+    """A block's m4 trunk carried left to a riser, with the cut onto the riser."""
+    drawing.rect("m4", (riser - 300, y - TRUNK // 2, x, y + TRUNK // 2))
+    via_stack(drawing, riser, y, "m3", "m4")
+
+
+def switch_columns(drawing, columns, x, top, pins):
+    """Place switch cells in columns from x to the right, the top of each column at top.
+
+    columns lists each column's switches from the top down as (cell, {port: net}). Every column has a channel
+    of risers at its left, one riser for each port of each switch, and each switch trunk is carried left to
+    its riser. Adds the risers' (x, y) to pins under their nets and returns the x right of the last column."""
+    kit = drawing.kit
+    box = columns[0][0][0].drawing.bbox()
+    width, height = box[2] - box[0], box[3] - box[1]
+    for column in columns:
+        ports = len(column[0][0].ports)
+        channel = x + MARGIN
+        x += MARGIN + len(column) * ports * kit.BUS_PITCH + MARGIN
+        for row, (child, nets) in enumerate(column):
+            sx, sy = x - box[0], top - (row + 1) * height - row * MARGIN - box[1]
+            drawing.place(child.drawing, sx, sy)
+            for index, port in enumerate(child.ports):
+                riser = riser_x(kit, channel, row * ports + index)
+                y, x0, _x1 = child.drawing.trunk_ends[port]
+                spur(drawing, riser, sx + x0 + 500, sy + y)
+                pins.setdefault(nets[port], []).append((riser, sy + y))
+        x += width + MARGIN
+    return x
+
+
+def land_buses(drawing, capacitor, x, y, nets, placed):
+    """Carry every bus of a capacitor array placed at (x, y) up in its plate metal to the trunk of its net.
+
+    nets maps the array's ports to nets and placed is what trunks() returned; each trunk is stretched over its
+    buses, and buses that land on one trunk share one strap of plate metal."""
+    kit = drawing.kit
+    plate = kit.MIM["bottom"]
+    landed = {}
+    for port, (bx, top) in capacitor.drawing.port_tops.items():
+        net, bus = nets[port], x + bx
+        trunk_y, x0, x1 = placed[net]
+        drawing.rect(plate, (bus - kit.BUS // 2, y + top - 600, bus + kit.BUS // 2, trunk_y + 200))
+        via_stack(drawing, bus, trunk_y, "m4", plate)
+        drawing.rect("m4", (min(x0, bus - 500), trunk_y - TRUNK // 2, max(x1, bus + 500), trunk_y + TRUNK // 2))
+        placed[net] = (trunk_y, min(x0, bus - 500), max(x1, bus + 500))
+        landed.setdefault(net, []).append(bus)
+
+    # one strap across the pads of buses that land on one trunk, so no narrow notch is left between them
+    pad = kit.VIA_PADS[plate] // 2
+    for net, xs in landed.items():
+        if len(xs) > 1:
+            trunk_y = placed[net][0]
+            drawing.rect(plate, (min(xs) - pad, trunk_y - pad, max(xs) + pad, trunk_y + pad))
+
+
+def pin_ports(drawing, ports, placed):
+    """An m4 pin for each port at the left end of its trunk."""
+    for port in ports:
+        y, x0, _x1 = placed[port]
+        drawing.pin("m4", (x0, y - TRUNK // 2, x0 + 1000, y + TRUNK // 2), port)
