@@ -53,39 +53,31 @@ XS SUM VCOM JOIN_S PARK_S VDDA VSSA line cline=2p
 XCDS SUM VCOM JOIN_CDS PARK_CDS VDDA VSSA line cline=2p
 .ends
 
-* hold capacitors on the output, bottom plate towards OUT, top plate switched to VCOM
-.subckt hold OUT VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA
-XRSB OUT RS_BOT SAMPLE_RS VDDA VSSA switch_sample
-XRST RS_TOP VCOM SAMPLE_RS VDDA VSSA switch_sample
-XSSB OUT SS_BOT SAMPLE_SS VDDA VSSA switch_sample
-XSST SS_TOP VCOM SAMPLE_SS VDDA VSSA switch_sample
-XC RS_TOP RS_BOT SS_TOP SS_BOT VSSA chold
-.ends
-
-* one integrator of each split ratio with its own bias, probe, lines and hold capacitors
+* one integrator of each split ratio with its own bias, probe, lines and hold cell, whose top-plate
+* and bottom-plate switches of each capacitor close together
 IB1 VDDA ib1 1u
 X1 VDDA VSSA VCOM ib1 sum1 out1 fb1 PHI_RST integrator_n1
 XP1 out1 fb1 sum1 probe
 XL1 sum1 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
-XH1 out1 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
+XH1 VDDA VSSA VCOM out1 rst1 rsb1 sst1 ssb1 SAMPLE_RS SAMPLE_RS SAMPLE_SS SAMPLE_SS hold
 
 IB2 VDDA ib2 1u
 X2 VDDA VSSA VCOM ib2 sum2 out2 fb2 PHI_RST PHI_C1 PHI_MIL integrator_n2
 XP2 out2 fb2 sum2 probe
 XL2 sum2 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
-XH2 out2 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
+XH2 VDDA VSSA VCOM out2 rst2 rsb2 sst2 ssb2 SAMPLE_RS SAMPLE_RS SAMPLE_SS SAMPLE_SS hold
 
 IB4 VDDA ib4 1u
 X4 VDDA VSSA VCOM ib4 sum4 out4 fb4 PHI_RST PHI_C1 PHI_MIL integrator_n4
 XP4 out4 fb4 sum4 probe
 XL4 sum4 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
-XH4 out4 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
+XH4 VDDA VSSA VCOM out4 rst4 rsb4 sst4 ssb4 SAMPLE_RS SAMPLE_RS SAMPLE_SS SAMPLE_SS hold
 
 IB8 VDDA ib8 1u
 X8 VDDA VSSA VCOM ib8 sum8 out8 fb8 PHI_RST PHI_C1 PHI_MIL integrator_n8
 XP8 out8 fb8 sum8 probe
 XL8 sum8 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
-XH8 out8 VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA hold
+XH8 VDDA VSSA VCOM out8 rst8 rsb8 sst8 ssb8 SAMPLE_RS SAMPLE_RS SAMPLE_SS SAMPLE_SS hold
 
 * start every loop at VCOM and every amplifier near its operating point, without which Newton does not
 * converge. The nets inside the amplifier are named as the schematic (xN.xamp.x) and the extracted netlist

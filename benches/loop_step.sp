@@ -29,19 +29,10 @@ XS SUM VCOM JOIN_S PARK_S VDDA VSSA line cline=2p
 XCDS SUM VCOM JOIN_CDS PARK_CDS VDDA VSSA line cline=2p
 .ends
 
-* hold capacitors on the output, bottom plate towards OUT, top plate switched to VCOM
-.subckt hold OUT VCOM SAMPLE_RS SAMPLE_SS VDDA VSSA
-XRSB OUT RS_BOT SAMPLE_RS VDDA VSSA switch_sample
-XRST RS_TOP VCOM SAMPLE_RS VDDA VSSA switch_sample
-XSSB OUT SS_BOT SAMPLE_SS VDDA VSSA switch_sample
-XSST SS_TOP VCOM SAMPLE_SS VDDA VSSA switch_sample
-XC RS_TOP RS_BOT SS_TOP SS_BOT VSSA chold
-.ends
-
 * integrator closed as in the column, reset on, C1 out, Miller sections in, lines B, C and CDS joined
 X1 VDDA VSSA STEP IBIAS SUM OUT OUT VDDA VSSA VDDA integrator_n2
 XL SUM VCOM VDDA VDDA VSSA VDDA VSSA VSSA VDDA VSSA VDDA VSSA lines
-XH OUT VCOM VSSA VSSA VDDA VSSA hold
+XH VDDA VSSA VCOM OUT RS_TOP RS_BOT SS_TOP SS_BOT VSSA VSSA VSSA VSSA hold
 
 .control
 set num_threads=1

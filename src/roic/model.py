@@ -107,6 +107,49 @@ def corrected_swing(current, duration, feedback, conductance=0.0, unity_gain=mat
     return plain / (1 + lost)
 
 
+# Largest tracking time constant of a hold capacitor at any corner. The lag costs (N - 1) tau/T_INT of gain
+# balance, 0.075 percent at N = 2 and 0.53 percent at N = 8 for 6 ns and T_INT = 8 us.
+HOLD_TAU_LIMIT = 6e-9
+
+
+def hold_tau(r_top, r_bottom, c_hold):
+    """Time constant (R_top + R_bottom) C_hold with which a hold capacitor tracks the output. Ohms, farads."""
+    return (_positive("R_top", r_top) + _positive("R_bottom", r_bottom)) * _positive("C_hold", c_hold)
+
+
+def tracking_mismatch(split, tau, t_int):
+    """Gain mismatch (N - 1) tau/T_INT of the held values.
+
+    Each held value lags its ramp by the slope times tau, and the reference ramp is N times steeper."""
+    check_split(split)
+    return (split - 1) * _at_least_zero("tau", tau) / _positive("T_INT", t_int)
+
+
+def worst_hold_tau(corners):
+    """(corner, tau) of the slowest corner.
+
+    corners maps a corner to (R_on, C_hold): the largest on-resistance of one sampling switch over the output
+    range and the hold capacitance. Both switches are taken at that R_on, so tau is an upper bound."""
+    if not corners:
+        raise ModelError("no corner to take the hold time constant from")
+    taus = {}
+    for corner, figures in corners.items():
+        if not isinstance(figures, (tuple, list)) or len(figures) != 2:
+            raise ModelError(f"{corner}: R_on and C_hold needed, not {figures!r}")
+        resistance, capacitance = figures
+        taus[corner] = hold_tau(resistance, resistance, capacitance)
+    corner = max(taus, key=taus.get)
+    return corner, taus[corner]
+
+
+def hold_tau_problems(corners, limit=HOLD_TAU_LIMIT):
+    """The slowest corner, if its tracking time constant is over limit; otherwise an empty list."""
+    corner, tau = worst_hold_tau(corners)
+    if tau > _positive("limit", limit):
+        return [f"{corner}: tau {tau * 1e9:.3f} ns, over {limit * 1e9:g} ns"]
+    return []
+
+
 @dataclass(frozen=True)
 class Row:
     """The bolometers, controls and integrator of one row. Ohms, volts, seconds, farads and rad/s."""
