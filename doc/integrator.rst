@@ -210,7 +210,7 @@ Every switch of the cell is the ``switch_reset`` size (NMOS 8 um and PMOS 16 um 
 Layout
 ------
 
-The amplifier sits on top, its width sets the cell's width, and its risers come down a channel at its left. Below it lies a band of fourth-metal trunks, one for each net of the cell, from VSSA at the bottom to SUM at the top, with VCOM beside SUM so no clock trunk runs next to the summing node. Below the trunks, the switches stand in two columns of three (only RST at N = 1), with their risers in a channel at the left of each column, and ``cint_nN`` stands at the right. Each block's own trunk is carried left to a riser in its channel in fourth metal, and the riser (third metal) runs up or down to the trunk of the net. The capacitor's buses run up in their own plate metal and drop onto the trunks through a via stack. The ports are pinned at the left end of their trunks. A closed p-tap guard ring surrounds the cell and is tied to the VSSA trunk, and one thick-oxide marker covers it. The blocks keep their own guard rings.
+The amplifier sits on top, its width sets the cell's width, and its risers come down a channel at its left. Below it lies a band of fourth-metal trunks, one for each net of the cell, from VSSA at the bottom to SUM at the top, with VCOM beside SUM so no clock trunk runs next to the summing node. Below the trunks, the switches stand in two columns of three (only RST at N = 1), with their risers in a channel at the left of each column, and ``cint_nN`` stands at the right. Each block's own trunk is carried left to a riser in its channel in fourth metal, and the riser (third metal) runs up or down to the trunk of the net. The capacitor's buses run up in their own plate metal and drop onto the trunks through a via stack. The ports are pinned at the left end of their trunks. A closed p-tap guard ring surrounds the cell and is tied to the VSSA trunk, and one thick-oxide marker covers it. The blocks keep their own guard rings. The switch columns, the landing of the capacitor's buses and the pins are drawn by helpers in ``roic.layout.route`` that the ``hold`` cell shares, and moving them there at commit 19cd6a2 left the netlists of all four cells unchanged on both kits, and their GDS too, by klayout's ``LayoutDiff`` and by an XOR of every layer against the build of commit 9cfcace.
 
 The height is set by ``cint_nN``, which is a narrow strip of units so the column stays narrow. Area could be saved by putting the capacitor beside the amplifier, at the cost of about 25 um of width.
 

@@ -21,7 +21,7 @@ In the integrations the feedback factor falls with frequency as fast as the ampl
 Phase loads
 -----------
 
-Each phase carries exactly what the timing table connects to the integrator. The lines are ``switch_line`` pairs, one switch to SUM and one to VCOM, with a 150 kOhm bolometer on each line and 2 pF on LINE_S and LINE_CDS. All four pairs are present in every phase, so SUM always sees the off capacitance of the switches that are open, and a joined line also carries the off capacitance of its parking switch. For the B and C lines, which have no 2 pF of their own, that capacitance counts: a run without the parking switches, which also changed the DC inductor from 1 GH to 1 TH, read the reset margin of ``integrator_n1`` 2.4 deg higher at tt. The hold capacitors are the ``chold`` array with its bottom plates switched to OUT and its top plates switched to VCOM by ``switch_sample`` cells, open except in the phase that samples onto them.
+Each phase carries exactly what the timing table connects to the integrator. The lines are ``switch_line`` pairs, one switch to SUM and one to VCOM, with a 150 kOhm bolometer on each line and 2 pF on LINE_S and LINE_CDS. All four pairs are present in every phase, so SUM always sees the off capacitance of the switches that are open, and a joined line also carries the off capacitance of its parking switch. For the B and C lines, which have no 2 pF of their own, that capacitance counts: a run without the parking switches, which also changed the DC inductor from 1 GH to 1 TH, read the reset margin of ``integrator_n1`` 2.4 deg higher at tt. The hold capacitors are the ``hold`` cell, ``chold`` with its bottom plates switched to OUT and its top plates switched to VCOM by ``switch_sample`` cells, open except in the phase that samples onto them. Up to commit 19cd6a2 the decks drew the same switches and array as a subcircuit of their own, without the cell's wiring and with the narrower SKY130 ``switch_sample``. With the cell, at commit 6a45fc7, the lowest margins read at most 0.2 deg below those of the table below (see Checks in Hold capacitors).
 
 .. list-table:: Controls of each phase (1 is VDDA, 0 is VSSA)
    :header-rows: 1

@@ -301,10 +301,10 @@ All devices have the shortest length that the project's device templates can dra
      - 2
      - 8 / 16
    * - ``switch_sample``
-     - 1 / 2, 0.5
+     - 1.2 / 2.4, 0.5
      - 1 / 2, 0.55
      - 2
-     - 8 / 16
+     - 9.6 / 19.2 (SKY130), 8 / 16 (SG13G2)
 
 .. list-table:: Cell width x height, bounding box of the GDS that ``make build KIT=KIT N=2`` wrote at commit 741b1ba (um)
    :header-rows: 1
@@ -315,15 +315,18 @@ All devices have the shortest length that the project's device templates can dra
    * - ``switch_line``
      - 29.08 x 100.05
      - 31.02 x 102.12
-   * - ``switch_reset``, ``switch_sample``
+   * - ``switch_reset``
      - 29.08 x 52.05
+     - 31.02 x 54.12
+   * - ``switch_sample``
+     - 29.08 x 55.25 (6a45fc7)
      - 31.02 x 54.12
 
 The NMOS and PMOS arrays are stacked, so every switch is about 30 um wide on either kit, a little over the 25 um column pitch. The pitch is a stretch row of the whole column, and the switches do not meet it yet.
 
 ``switch_line`` is sized by the design review's R3: the on-resistance difference of the signal and reference switches must stay under 5 ohm sigma at ss_hot, because it adds 0.2 mV of residual per ohm. At ss_hot (VDDA = 3.0 V) the largest on-resistance falls near 1.85 V, where the NMOS is just below threshold and the PMOS carries the current with about 0.7 V of overdrive. Pelgrom's law gives the sigma of a triode conductance as g sigma(Vt)/Vov, and the difference of two switches is sqrt(2) times that of one. The SKY130 models give 8.2 mV um (NMOS) and 12 mV um (PMOS) of threshold mismatch per device, so 32 um and 64 um at 0.5 um have 2.05 mV and 2.12 mV. At 1.85 V and ss_hot the PMOS conducts 2.80 mS with 0.70 V of overdrive and the NMOS 0.20 mS just below threshold, where its conductance moves by sigma(Vt)/(n UT), about 4.7 percent with n = 1.4. The two add to 0.43 percent of the 3.0 mS of the switch, and the pair to 2.0 ohm of difference sigma, against 1.8 ohm in the Monte Carlo run below. The operating point comes from ``signoff sim signoff/study_sky130.toml switch_op --schematic --corner ss_hot`` at commit 0940735. Half the width would give 5 to 6 ohm, because the sigma grows with W to the power -1.5. A switch 30 percent narrower would still meet the limit at about 3 ohm and inject 30 percent less charge, but the width is kept for margin, because a sigma from 40 samples is uncertain by about 11 percent.
 
-``switch_reset`` and ``switch_sample`` are a quarter of the line switch, which keeps their channel charge a quarter as large. With 8 um and 16 um their largest on-resistance is 1.4 kOhm at ss_hot, which gives 4.3 ns across the 3 pF of C_INT and 2.8 ns on a 2 pF hold capacitor, against a 1 us reset phase and a sample phase of at least 1 us. They could be narrower still. Their charge has not been measured yet, because it only matters in the integrator and the sample and hold.
+``switch_reset`` is a quarter of the line switch, which keeps its channel charge a quarter as large. With 8 um and 16 um its largest on-resistance is 1.4 kOhm at ss_hot, which gives 4.3 ns across the 3 pF of C_INT against a 1 us reset phase. ``switch_sample`` had the same size. A hold capacitor tracks the integrator output through two of them, and the lag of that tracking sets their size (see Tracking time constant in Hold capacitors). On SKY130 it is therefore 1.2 times as wide as ``switch_reset``, which brings its largest on-resistance at ss_hot to 1175 ohm. On SG13G2 it keeps the size of ``switch_reset``. The charge of these switches has not been measured yet, because it only matters in the integrator and the sample and hold.
 
 Figures
 ~~~~~~~
@@ -353,6 +356,8 @@ The on-resistance comes from ``benches/switch_ron.sp``, which sweeps A from 0.6 
      - 580
      - 121 at 2.55 V
      - 454
+
+The SKY130 ``switch_sample`` was widened after these figures were made. At commit 6a45fc7, ``signoff sim signoff/study_sky130.toml switch_ron -j 2`` gives it 754, 1175 and 485 ohm at tt, ss_hot and ff_cold, with the line and reset figures of the table unchanged.
 
 The ``switch_ron`` row of each configuration holds ``ron_max_ohm`` under 6 kOhm at every corner. A hold capacitor is sampled through two switches in series, and a quarter of the 1 us sample phase must cover 9.9 time constants (0.1 mV of a 2 V step), so 2 R x 2 pF must stay under 25 ns. The reset switch across 3 pF gets 27 ns in the same way for a 1.05 V step.
 
