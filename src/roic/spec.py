@@ -46,6 +46,7 @@ SCHEMA = {
             "load_mirror": MOS | {"units": ("counts", 2, 64, 2)},
             "output_stage": MOS | {"units": _count(2, 64, even=True)},
             "miller_resistor": MOS | {"units": _count(2, 64, even=True)},
+            "miller_comp": MOS | {"units": ("counts", 2, 64, 3)},
             "miller": {"unit_w": _number(1.0, 50.0), "unit_l": _number(1.0, 50.0),
                        "columns": _count(1, 16), "rows": _count(1, 16)},
         },

@@ -42,6 +42,14 @@ amp:
       l: 4.0
       rows: 2
       units: 2
+    miller_comp:
+      finger_w: 2.9
+      l: 0.5
+      rows: 2
+      units:
+      - 4
+      - 4
+      - 4
     miller:
       unit_w: 10.75
       unit_l: 10.75
@@ -78,6 +86,14 @@ amp:
       l: 6.0
       rows: 2
       units: 2
+    miller_comp:
+      finger_w: 2.9
+      l: 0.55
+      rows: 2
+      units:
+      - 4
+      - 4
+      - 4
     miller:
       unit_w: 13.0
       unit_l: 13.0

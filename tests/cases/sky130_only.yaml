@@ -21,4 +21,5 @@ amp:
     load_mirror: {finger_w: 4.0, l: 1.05, rows: 2, units: [2, 2]}
     output_stage: {finger_w: 4.0, l: 1.05, rows: 2, units: 10}
     miller_resistor: {finger_w: 1.0, l: 4.0, rows: 2, units: 2}
+    miller_comp: {finger_w: 2.9, l: 0.5, rows: 2, units: [4, 4, 4]}
     miller: {unit_w: 10.75, unit_l: 10.75, columns: 2, rows: 2}

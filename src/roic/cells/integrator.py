@@ -9,13 +9,15 @@ from ..layout.route import MARGIN, close_block, land_buses, pin_ports, riser_x, 
 from ..model import miller_ratio
 from .amp import amp
 from .capacitors import cint, split_units
+from .primitives import common_centroid
 from .switch import switch
 
 PORTS = ["VDDA", "VSSA", "VCOM", "IBIAS", "SUM", "OUT", "FB", "PHI_RST", "PHI_C1", "PHI_MIL"]
 PLAIN_PORTS = PORTS[:8]
 
 # integrator trunks from the bottom up, the summing node on top beside the quiet VCOM
-TRUNK_ORDER = ["VSSA", "VDDA", "PHI_RST", "PHI_C1", "PHI_MIL", "IBIAS", "X1", "XM", "OUT", "FB", "B1", "T1", "VCOM", "SUM"]
+TRUNK_ORDER = ["VSSA", "VDDA", "PHI_RST", "PHI_C1", "PHI_MIL", "MILB", "IBIAS", "X1", "XM", "OUT", "FB", "B1", "T1",
+               "VCOM", "SUM"]
 
 
 def trim_ratio(kit, spec, split):
@@ -94,12 +96,29 @@ def park_switch(kit, spec):
     return switch(kit, "switch_park", spec["switches"][kit.NAME]["switch_reset"], low=True)
 
 
+def miller_switch(kit, spec):
+    """switch_miller: the reset switch's size with its PHI_B on a port, for the Miller section switch."""
+    return switch(kit, "switch_miller", spec["switches"][kit.NAME]["switch_reset"], phase_b=True)
+
+
+def miller_compensation(kit, spec, split):
+    """comp_nN: a PMOS with source and drain on XM and its gate on the Miller switch's PHI_B.
+
+    When PHI_MIL falls at the start of the reference count, the Miller switch and the PHI_MIL wiring beside XM
+    leave a charge on XM that the loop turns into tens of mV of V_REF, and nothing like it happens in the
+    signal count. The device turns off on the same edge and gives XM back a charge of the opposite sign, and
+    being a MOS channel it follows the switch over the corners better than a capacitor would."""
+    size = dict(spec["amp"][kit.NAME]["miller_comp"])
+    units = size.pop("units")[[2, 4, 8].index(split)]
+    return common_centroid(kit, f"comp_n{split}", "pmos", size, [("MC", units, "XM", "MILB")], "XM")
+
+
 def integrator(kit, spec, split, parts):
     """integrator_nN: amp_nN, cint_nN, the reset switch, and for N >= 2 the C1 switches, the park switches
     and the Miller section switch. parts holds amp_nN, cint_nN, switch_reset and switch_park."""
     name = f"integrator_n{split}"
     amplifier, capacitor = parts[f"amp_n{split}"], parts[f"cint_n{split}"]
-    reset, park = parts["switch_reset"], parts["switch_park"]
+    reset, park, miller = parts["switch_reset"], parts["switch_park"], parts.get("switch_miller")
     split_feedback = split > 1
 
     cell = Cell(name, PORTS if split_feedback else PLAIN_PORTS)
@@ -117,12 +136,17 @@ def integrator(kit, spec, split, parts):
             ("C1B", reset, "FB", "B1", "PHI_C1"),
             ("PKT", park, "T1", "VCOM", "PHI_C1"),
             ("PKB", park, "B1", "VCOM", "PHI_C1"),
-            ("MIL", reset, "XM", "X1", "PHI_MIL"),
+            ("MIL", miller, "XM", "X1", "PHI_MIL"),
         ]
-    switch_nets = [(child, {"A": a, "B": b, "PHI": phase, "VDDA": "VDDA", "VSSA": "VSSA"})
+    switch_nets = [(child, {"A": a, "B": b, "PHI": phase, "VDDA": "VDDA", "VSSA": "VSSA"}
+                    | ({"PHI_B": "MILB"} if child is miller else {}))
                    for _instance, child, a, b, phase in switches]
     cell.instances = [("AMP", amplifier, amp_nets), ("CINT", capacitor, cint_nets)]
     cell.instances += [(switch[0], child, nets) for switch, (child, nets) in zip(switches, switch_nets)]
+    compensation = parts.get(f"comp_n{split}") if split_feedback else None
+    if compensation:
+        comp_nets = {"XM": "XM", "MILB": "MILB", "VDDA": "VDDA"}
+        cell.instances.append(("COMP", compensation, comp_nets))
 
     drawing = Drawing(kit, name)
     pins = {}
@@ -141,6 +165,15 @@ def integrator(kit, spec, split, parts):
     cint_y = -capacitor_box[1]
     drawing.place(capacitor.drawing, cint_x, cint_y)
     base = band_top + 3000
+
+    # Miller compensation device right of the capacitor, its top on the band's top, its buses up to the trunks
+    if compensation:
+        comp_box = compensation.drawing.bbox()
+        comp_x = cint_x + capacitor_box[2] + MARGIN - comp_box[0]
+        comp_y = band_top - comp_box[3]
+        drawing.place(compensation.drawing, comp_x, comp_y)
+        for port, (px, py) in compensation.drawing.port_tops.items():
+            pins.setdefault(comp_nets[port], []).append((comp_x + px, comp_y + py))
 
     # amplifier above the trunks, its risers in a channel at its left
     trunk_count = sum(1 for net in TRUNK_ORDER if net in _nets(cell))
@@ -169,7 +202,7 @@ def integrator(kit, spec, split, parts):
     width, height = (outer[2] - outer[0]) / 1000, (outer[3] - outer[1]) / 1000
     _trim, ratio = trim_unit(kit, spec, split)
     feedback = "C2 and C1 through switches on PHI_C1, C1 parked on VCOM by two switches closed while PHI_C1 is low, " \
-        "CM1 joined to XM by a switch on PHI_MIL" if split_feedback else "C2 alone, C1 empty, the Miller capacitor not split"
+        "CM1 joined to XM by a switch on PHI_MIL, and a PMOS on XM driven by that switch's PHI_B against its charge" if split_feedback else "C2 alone, C1 empty, the Miller capacitor not split"
     cell.notes.append(f"{name}: amp_n{split} with INP on VCOM, cint_n{split}, reset switch from SUM to FB; {feedback}; "
                       f"CM1/CM2 = {ratio:.4f} of the model card at tt, for N k - 1 = {trim_ratio(kit, spec, split):.4f} "
                       f"with {STRAY_FF[kit.NAME].get(split, 0.0):g} fF of strays; "
@@ -184,7 +217,9 @@ def _nets(cell):
 
 def integrator_cells(kit, spec, parts):
     """amp_nN, switch_park and integrator_nN for every N, sharing the primitives in parts."""
-    made = {"switch_park": park_switch(kit, spec)}
+    made = {"switch_park": park_switch(kit, spec), "switch_miller": miller_switch(kit, spec)}
+    for split in (2, 4, 8):
+        made[f"comp_n{split}"] = miller_compensation(kit, spec, split)
     shared = {"current_mirror": parts["current_mirror"], "diff_pair": parts["diff_pair"]}
     shared |= {child.name: child for _instance, child, _nets in parts["amp"].instances
                if child.name in ("load_mirror", "output_stage")}

@@ -71,13 +71,15 @@ def side(kit, name, kind, w, l, columns, low=False):
     return devices, drawing
 
 
-def switch(kit, name, size, low=False):
+def switch(kit, name, size, low=False, phase_b=False):
     """CMOS transmission gate from A to B, closed while PHI is high (or low if low is set), with its own PHI_B
-    inverter and half-size dummies on both sides of each device, clocked for the types in CLOCKED."""
+    inverter and half-size dummies on both sides of each device, clocked for the types in CLOCKED. phase_b
+    brings the inverter's output out as a port, so a device outside can move with the switch's PMOS."""
     columns, l = size["columns"], size["l"]
     if columns % 2:
         raise LayoutError(f"{name}: {columns} columns cannot be split into halves")
-    cell = Cell(name, PORTS)
+    ports = PORTS + ["PHI_B"] if phase_b else PORTS
+    cell = Cell(name, ports)
     drawing = Drawing(kit, name)
     pins = {}
     x = 0
@@ -95,7 +97,7 @@ def switch(kit, name, size, low=False):
     # trunks above the halves, pins on the ports' trunks
     base = max(y for points in pins.values() for _x, y in points) + 1500
     placed = trunks(drawing, pins, TRUNK_ORDER, base)
-    for port in PORTS:
+    for port in ports:
         y, x0, _x1 = placed[port]
         drawing.pin("m4", (x0, y - TRUNK // 2, x0 + 1000, y + TRUNK // 2), port)
     drawing.trunk_ends = placed

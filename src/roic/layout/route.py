@@ -74,7 +74,7 @@ def switch_columns(drawing, columns, x, top, pins):
     box = columns[0][0][0].drawing.bbox()
     width, height = box[2] - box[0], box[3] - box[1]
     for column in columns:
-        ports = len(column[0][0].ports)
+        ports = max(len(child.ports) for child, _nets in column)
         channel = x + MARGIN
         x += MARGIN + len(column) * ports * kit.BUS_PITCH + MARGIN
         for row, (child, nets) in enumerate(column):
