@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .cells.amp import amp
 from .cells.capacitors import capacitor_cells, split_units
+from .cells.input_unit import input_unit, switch_pair
 from .cells.integrator import integrator_cells
 from .cells.primitives import current_mirror, diff_pair
 from .cells.resistor import poly_resistor
@@ -26,7 +27,9 @@ def cells(kit, spec, splits):
 
     # take the amplifier's mirror and output stage for the integrators from any N; they do not change with it
     integrators = integrator_cells(kit, spec, parts | {"amp": amps[splits[0]]} | common)
-    return {split: parts | {"amp": amps[split]} | common | integrators for split in splits}
+    pair = switch_pair(kit, "switch_pair", spec["switches"][kit.NAME]["switch_line"])
+    steering = {"switch_pair": pair, "input_unit": input_unit(kit, spec, common | {"switch_pair": pair})}
+    return {split: parts | {"amp": amps[split]} | common | integrators | steering for split in splits}
 
 
 def write_cell(kit, cell, folder):

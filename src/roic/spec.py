@@ -24,6 +24,9 @@ def _count(low, high, even=False):
 MIM = {"unit_w": _number(1.0, 50.0), "unit_l": _number(1.0, 75.0), "columns": _count(1, 16), "rows": _count(1, 16)}
 
 MOS = {"finger_w": _number(0.42, 20.0), "l": _number(0.5, 20.0), "rows": _count(2, 16, even=True)}
+LOGIC = {"nmos_w": _number(0.42, 20.0), "pmos_w": _number(0.42, 20.0), "l": _number(0.5, 20.0)}
+DELAY = {"nmos_w": _number(0.42, 20.0), "nmos_l": _number(0.5, 20.0), "pmos_w": _number(0.42, 20.0),
+         "pmos_l": _number(0.5, 20.0)}
 SWITCH = {"nmos_w": _number(0.42, 20.0), "pmos_w": _number(0.42, 20.0), "l": _number(0.5, 20.0),
           "columns": _count(2, 16, even=True)}
 
@@ -59,6 +62,9 @@ SCHEMA = {
     },
     "switches": {
         "*kit": {"switch_line": SWITCH, "switch_reset": SWITCH, "switch_sample": SWITCH},
+    },
+    "input_unit": {
+        "*kit": {"logic": LOGIC, "delay": DELAY},
     },
 }
 

@@ -41,3 +41,8 @@ switches:
     switch_line: {nmos_w: 4.0, pmos_w: 8.0, l: 0.5, columns: 2}
     switch_reset: {nmos_w: 1.0, pmos_w: 2.0, l: 0.5, columns: 2}
     switch_sample: {nmos_w: 1.0, pmos_w: 2.0, l: 0.5, columns: 2}
+
+input_unit:
+  sky130A:
+    logic: {nmos_w: 1.0, pmos_w: 1.0, l: 0.5}
+    delay: {nmos_w: 1.0, nmos_l: 7.0, pmos_w: 1.0, pmos_l: 4.2}

@@ -102,3 +102,8 @@ switches:
     switch_line: {nmos_w: 4.0, pmos_w: 8.0, l: 0.55, columns: 2}
     switch_reset: {nmos_w: 1.0, pmos_w: 2.0, l: 0.55, columns: 2}
     switch_sample: {nmos_w: 1.0, pmos_w: 2.0, l: 0.55, columns: 2}
+
+input_unit:
+  ihp-sg13g2:
+    logic: {nmos_w: 1.0, pmos_w: 1.0, l: 0.55}
+    delay: {nmos_w: 1.0, nmos_l: 7.0, pmos_w: 1.0, pmos_l: 3.5}

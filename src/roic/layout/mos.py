@@ -9,9 +9,10 @@ class Array:
     between rows, and one m3 bus for each net at the right.
 
     source is one net for every row or a list with one net for each row. A device whose drain is given as
-    a pair of nets takes, in each row, the one that is not that row's source."""
+    a pair of nets takes, in each row, the one that is not that row's source. Logic that needs no matching
+    sets dummies to False, which leaves out the dummy rows and the end dummies."""
 
-    def __init__(self, drawing, kind, w, l, rows, gates, drains, source, rail):
+    def __init__(self, drawing, kind, w, l, rows, gates, drains, source, rail, dummies=True):
         kit = drawing.kit
         self.drawing, self.kit, self.rules = drawing, kit, kit.RULES
         self.kind = kind
@@ -34,6 +35,7 @@ class Array:
         self.active = rows
         self.gates, self.drains = gates, drains
         self.source, self.rail = source, rail
+        self.dummies = dummies
         if isinstance(source, (list, tuple)) and len(source) != len(rows):
             raise LayoutError(f"{drawing.name}: {len(source)} row sources for {len(rows)} rows")
         self.pitch = 2 * self.l + 2 * kit.SD
@@ -43,9 +45,14 @@ class Array:
 
     def build(self):
         kit = self.kit
-        rows = [[None] * self.columns] + self.active + [[None] * self.columns]
-        first_source = kit.SD + self.l + kit.SD // 2
-        x_right = first_source + self.columns * self.pitch + kit.SD + self.l + kit.SD // 2
+        if self.dummies:
+            rows = [[None] * self.columns] + self.active + [[None] * self.columns]
+            first_source = kit.SD + self.l + kit.SD // 2
+            x_right = first_source + self.columns * self.pitch + kit.SD + self.l + kit.SD // 2
+        else:
+            rows = list(self.active)
+            first_source = kit.SD // 2
+            x_right = first_source + self.columns * self.pitch + kit.SD // 2
         params = {"w": self.w, "l": self.l}
         terminals = []  # (x, y of the m1 end, net, "down" or "up", row)
         tracks = {}  # (row, net, "low" or "high") -> y
@@ -57,7 +64,8 @@ class Array:
 
         # every row gets the same channels, so the row pitch is uniform and the centroids stay put
         sources = list(self.source) if isinstance(self.source, (list, tuple)) else [self.source] * len(self.active)
-        sources = [self.rail] + sources + [self.rail]
+        if self.dummies:
+            sources = [self.rail] + sources + [self.rail]
         channels = []
         for index, row in enumerate(rows):
             source = sources[index]
@@ -97,7 +105,8 @@ class Array:
                 terminals.append((x + kit.SD + self.l, middle, drains[column], "down", index))
                 terminals.append((x + kit.SD + self.l, base + self.w + kit.GATE_UP, gates[column], "up", index))
             terminals.append((first_source + self.columns * self.pitch, middle, source, "down", index))
-            for side, column, orientation in (("left", 0, "MY"), ("right", self.columns, "R0")):
+            ends = (("left", 0, "MY"), ("right", self.columns, "R0")) if self.dummies else ()
+            for side, column, orientation in ends:
                 place_template(self.drawing, self.end, params, grid, [column, index], name=f"r{index}{side}", orientation=orientation)
                 origin = sources[column]
                 sign = -1 if side == "left" else 1
@@ -168,8 +177,9 @@ class Array:
             self.drawing.design.via(grid=grid2, mn=[bus_sorted.index(bus_x[net]), ys_sorted.index(int(y))])
             self.bus_low[net] = min(self.bus_low.get(net, y), y)
 
-    def finish(self, ring_kind, ports):
-        """Close the cell: guard ring, buses up to the ring's top edge, rail taps, pins and unit labels."""
+    def finish(self, ring_kind, ports, labels=True):
+        """Close the cell: guard ring, buses up to the ring's top edge, rail taps, pins and, if labels is set,
+        the unit labels that the arrays rule reads."""
         drawing, kit = self.drawing, self.kit
         inner = drawing.bbox(kit.ARRAY_LAYERS)
         inner = (inner[0] - kit.CLEARANCE, inner[1] - kit.CLEARANCE, inner[2] + kit.CLEARANCE, inner[3] + kit.CLEARANCE)
@@ -190,6 +200,8 @@ class Array:
 
         # thick oxide over everything
         thick_oxide(drawing, outer)
+        if not labels:
+            return outer
         for name, x, y in self.units:
             drawing.label("unit", name, x, y)
 

@@ -47,3 +47,67 @@ def close_block(drawing, vssa, snap=False):
     via_stack(drawing, ring_x, vssa_y, "m1", "m4")
     thick_oxide(drawing, outer)
     return outer
+
+
+def spur(drawing, riser, x, y):
+    """A block's m4 trunk carried left to a riser, with the cut onto the riser."""
+    drawing.rect("m4", (riser - 300, y - TRUNK // 2, x, y + TRUNK // 2))
+    via_stack(drawing, riser, y, "m3", "m4")
+
+
+def place_columns(drawing, columns, x, top, margin=1000):
+    """Place child drawings in columns from x rightwards, each column hanging from top, with a channel of m3
+    risers at its left, and carry every port trunk of each child left to its riser.
+
+    columns is a list of columns, each a list of (child drawing, {port: net}, ports in riser order); every
+    child has trunk_ends. Risers are ordered by row, then by the given port order, from the channel's left.
+    Returns the riser ends {net: [(x, y)]} for trunks and the x right of the last column."""
+    kit = drawing.kit
+    pins = {}
+    for column in columns:
+        risers = sum(len(order) for _child, _nets, order in column)
+        channel = x + margin
+        x += margin + risers * kit.BUS_PITCH + margin
+        width = max(child.bbox()[2] - child.bbox()[0] for child, _nets, _order in column)
+        y = top
+        position = 0
+        for child, nets, order in column:
+            box = child.bbox()
+            sx, sy = x - box[0], y - box[3]
+            drawing.place(child, sx, sy)
+            for port in order:
+                riser = channel + position * kit.BUS_PITCH + kit.BUS // 2
+                riser -= riser % kit.GRID
+                trunk_y, x0, _x1 = child.trunk_ends[port]
+                spur(drawing, riser, sx + x0 + 500, sy + trunk_y)
+                pins.setdefault(nets[port], []).append((riser, sy + trunk_y))
+                position += 1
+            y -= box[3] - box[1] + margin
+        x += width + margin
+    return pins, x
+
+
+def side_by_side(drawing, children, order, ports, gap=2000):
+    """Place child drawings left to right with their bottoms aligned, join their buses in m4 trunks above
+    them, pin the ports at the left ends of their trunks, and cover the cell with one thick-oxide marker.
+
+    Each child has port_tops {net: (bus x, bus top)}; order lists the trunk nets from the bottom up, and a bus
+    whose net is not in order ends at its child's top. Returns the trunks {net: (y, x0, x1)}."""
+    pins = {}
+    x = 0
+    for child in children:
+        x0, y0, x1, _y1 = child.bbox()
+        drawing.place(child, x - x0, -y0)
+        for net, (px, py) in child.port_tops.items():
+            pins.setdefault(net, []).append((px + x - x0, py - y0))
+        x += x1 - x0 + gap
+    base = max(y for points in pins.values() for _x, y in points) + 1500
+    placed = trunks(drawing, pins, order, base)
+    for port in ports:
+        y, x0, _x1 = placed[port]
+        drawing.pin("m4", (x0, y - TRUNK // 2, x0 + 1000, y + TRUNK // 2), port)
+    drawing.trunk_ends = placed
+    outline = drawing.bbox()
+    thick_oxide(drawing, outline)
+    drawing.outline = outline
+    return placed
