@@ -1,4 +1,4 @@
-loop: phase margin of every integrator in every phase of a row, loaded as the timing table connects it
+loop: phase margin of every integrator in both resets and both counts of a row, loaded as the timing table connects it
 * A 1 GOhm shunt on every node gives the plates behind open switches a DC path. With 1 TOhm, as on SKY130,
 * the Newton iterations on the extracted netlists do not converge, and gmin and source stepping fail after
 * minutes. The shunts are far above every node's impedance from 10 kHz up; they move OUT by about 10 mV and
@@ -14,15 +14,10 @@ VCM VCOM 0 1.65
 ERST PHI_RST 0 VDDA 0 1
 EC1 PHI_C1 0 VDDA 0 0
 EMIL PHI_MIL 0 VDDA 0 1
-EJB JOIN_B 0 VDDA 0 1
-EJC JOIN_C 0 VDDA 0 1
-EJS JOIN_S 0 VDDA 0 0
-EJCDS JOIN_CDS 0 VDDA 0 1
-EPB PARK_B 0 VDDA 0 0
-EPC PARK_C 0 VDDA 0 0
-EPS PARK_S 0 VDDA 0 1
-EPCDS PARK_CDS 0 VDDA 0 0
-ERS SAMPLE_RS 0 VDDA 0 0
+ESIG PHI_SIG 0 VDDA 0 0
+EREF PHI_REF 0 VDDA 0 1
+EBC PHI_BC 0 VDDA 0 1
+ERS SAMPLE_RS 0 VDDA 0 1
 ESS SAMPLE_SS 0 VDDA 0 0
 
 * probe between the amplifier output and the feedback node
@@ -34,49 +29,44 @@ IINJ 0 FB dc 0 ac 0
 LDC FB SUM 1T
 .ends
 
-* bolometer line on its steering pair, joined to the summing node or parked on VCOM
-* The far end of every bolometer sits on VCOM, so no DC current flows through the DC path and the
-* operating point is that at the start of an integration. VDET, CAL_OUT and ground are AC grounds like
-* VCOM, so the small-signal load is the same.
-.subckt line SUM VCOM JOIN PARK VDDA VSSA cline=1f
-XJOIN SUM LINE JOIN VDDA VSSA switch_line
-XPARK LINE VCOM PARK VDDA VSSA switch_line
-RBOL LINE VCOM 150k
-CLINE LINE VSSA {cline}
-.ends
-
-* the four lines of the input unit: B, C, S and CDS, each parked while it is off the summing node
-.subckt lines SUM VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS
-XB SUM VCOM JOIN_B PARK_B VDDA VSSA line
-XC SUM VCOM JOIN_C PARK_C VDDA VSSA line
-XS SUM VCOM JOIN_S PARK_S VDDA VSSA line cline=2p
-XCDS SUM VCOM JOIN_CDS PARK_CDS VDDA VSSA line cline=2p
+* The input unit with its four bolometer lines, each joined to the summing node or parked on VCOM. The
+* far end of every bolometer sits on VCOM, so no DC current flows through the DC path and the operating
+* point is that at the start of an integration. VDET, CAL_OUT and ground are AC grounds like VCOM, so the
+* small-signal load is the same.
+.subckt lines SUM VCOM VDDA VSSA PHI_SIG PHI_REF PHI_BC
+XIN VDDA VSSA VCOM SUM LS LCDS LB LC PHI_SIG PHI_REF PHI_BC input_unit
+RB LB VCOM 150k
+RC LC VCOM 150k
+RS LS VCOM 150k
+RCDS LCDS VCOM 150k
+CLS LS VSSA 2p
+CLCDS LCDS VSSA 2p
 .ends
 
 * one integrator of each split ratio with its own bias, probe, lines and hold cell, whose top-plate
-* and bottom-plate switches of each capacitor close together
+* and bottom-plate switches of each capacitor close together for the reset before its count and the count
 IB1 VDDA ib1 1u
 X1 VDDA VSSA VCOM ib1 sum1 out1 fb1 PHI_RST integrator_n1
 XP1 out1 fb1 sum1 probe
-XL1 sum1 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
+XL1 sum1 VCOM VDDA VSSA PHI_SIG PHI_REF PHI_BC lines
 XH1 VDDA VSSA VCOM out1 rst1 rsb1 sst1 ssb1 SAMPLE_RS SAMPLE_RS SAMPLE_SS SAMPLE_SS hold
 
 IB2 VDDA ib2 1u
 X2 VDDA VSSA VCOM ib2 sum2 out2 fb2 PHI_RST PHI_C1 PHI_MIL integrator_n2
 XP2 out2 fb2 sum2 probe
-XL2 sum2 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
+XL2 sum2 VCOM VDDA VSSA PHI_SIG PHI_REF PHI_BC lines
 XH2 VDDA VSSA VCOM out2 rst2 rsb2 sst2 ssb2 SAMPLE_RS SAMPLE_RS SAMPLE_SS SAMPLE_SS hold
 
 IB4 VDDA ib4 1u
 X4 VDDA VSSA VCOM ib4 sum4 out4 fb4 PHI_RST PHI_C1 PHI_MIL integrator_n4
 XP4 out4 fb4 sum4 probe
-XL4 sum4 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
+XL4 sum4 VCOM VDDA VSSA PHI_SIG PHI_REF PHI_BC lines
 XH4 VDDA VSSA VCOM out4 rst4 rsb4 sst4 ssb4 SAMPLE_RS SAMPLE_RS SAMPLE_SS SAMPLE_SS hold
 
 IB8 VDDA ib8 1u
 X8 VDDA VSSA VCOM ib8 sum8 out8 fb8 PHI_RST PHI_C1 PHI_MIL integrator_n8
 XP8 out8 fb8 sum8 probe
-XL8 sum8 VCOM VDDA VSSA JOIN_B JOIN_C JOIN_S JOIN_CDS PARK_B PARK_C PARK_S PARK_CDS lines
+XL8 sum8 VCOM VDDA VSSA PHI_SIG PHI_REF PHI_BC lines
 XH8 VDDA VSSA VCOM out8 rst8 rsb8 sst8 ssb8 SAMPLE_RS SAMPLE_RS SAMPLE_SS SAMPLE_SS hold
 
 * start every loop at VCOM and every amplifier near its operating point, without which Newton does not
@@ -111,19 +101,18 @@ RNS8D1 x8.xamp_d1 0 1e15
 
 .control
 set num_threads=1
-* controls of each phase, high (1) or low (0): PHI_RST PHI_C1 PHI_MIL,
-* JOIN_B _C _S _CDS, PARK_B _C _S _CDS, SAMPLE_RS _SS
+* Controls of each phase, high (1) or low (0): PHI_RST PHI_C1 PHI_MIL, PHI_SIG PHI_REF PHI_BC,
+* SAMPLE_RS _SS. Each reset has the whole Miller capacitor from its first edge, the lines and C1 of the
+* count that follows, and the hold capacitor of that count already joined.
 setplot const
-compose reset_ref  values 1 0 1  1 1 0 1  0 0 1 0  0 0
-compose ref        values 0 0 0  1 1 0 1  0 0 1 0  0 0
-compose sample_ref values 0 0 1  0 0 0 0  1 1 1 1  1 0
-compose reset_sig  values 1 1 1  1 1 1 0  0 0 0 1  0 0
-compose sig        values 0 1 1  1 1 1 0  0 0 0 1  0 0
-compose sample_sig values 0 1 1  0 0 0 0  1 1 1 1  0 1
-foreach phase reset_ref ref sample_ref reset_sig sig sample_sig
+compose reset_ref values 1 0 1  0 1 1  1 0
+compose ref       values 0 0 0  0 1 1  1 0
+compose reset_sig values 1 1 1  1 0 1  0 1
+compose sig       values 0 1 1  1 0 1  0 1
+foreach phase reset_ref ref reset_sig sig
   * set the controls of the phase
   let k = 0
-  foreach control erst ec1 emil ejb ejc ejs ejcds epb epc eps epcds ers ess
+  foreach control erst ec1 emil esig eref ebc ers ess
     alter $control gain = const.{$phase}[k]
     let k = k + 1
   end

@@ -19,39 +19,6 @@ VSS VSSA 0 0
 VCM VCOM 0 1.65
 VDT VDET 0 3.3
 
-* stand-in input unit: break-before-make steering of each line with a 10 ns gap
-.subckt input_standin VDDA VSSA VCOM SUM LINE_S LINE_CDS LINE_B LINE_C PHI_SIG PHI_REF PHI_BC
-TS PHI_SIG 0 SD 0 z0=50 td=10n
-RSD SD 0 50
-TR PHI_REF 0 RD 0 z0=50 td=10n
-RRD RD 0 50
-TB PHI_BC 0 BD 0 z0=50 td=10n
-RBD BD 0 50
-BJS JS 0 v=min(v(PHI_SIG), v(SD))
-BPS PS 0 v=v(VDDA)-max(v(PHI_SIG), v(SD))
-BJR JR 0 v=min(v(PHI_REF), v(RD))
-BPR PR 0 v=v(VDDA)-max(v(PHI_REF), v(RD))
-BJB JB 0 v=min(v(PHI_BC), v(BD))
-BPB PB 0 v=v(VDDA)-max(v(PHI_BC), v(BD))
-XJS LINE_S SUM JS VDDA VSSA switch_line
-XPS LINE_S VCOM PS VDDA VSSA switch_line
-XJR LINE_CDS SUM JR VDDA VSSA switch_line
-XPR LINE_CDS VCOM PR VDDA VSSA switch_line
-XJB LINE_B SUM JB VDDA VSSA switch_line
-XPB LINE_B VCOM PB VDDA VSSA switch_line
-XJC LINE_C SUM JB VDDA VSSA switch_line
-XPC LINE_C VCOM PB VDDA VSSA switch_line
-.ends
-
-* stand-in hold: C_RS and C_SS with their top-plate and bottom-plate switches
-.subckt hold_standin VDDA VSSA VCOM OUT RS_TOP RS_BOT SS_TOP SS_BOT PHI_TR PHI_SR PHI_TS PHI_SS
-XTR RS_TOP VCOM PHI_TR VDDA VSSA switch_sample
-XSR RS_BOT OUT PHI_SR VDDA VSSA switch_sample
-XTS SS_TOP VCOM PHI_TS VDDA VSSA switch_sample
-XSS SS_BOT OUT PHI_SS VDDA VSSA switch_sample
-XC RS_TOP RS_BOT SS_TOP SS_BOT VSSA chold
-.ends
-
 * One row of controls, repeated, with the input unit, the hold capacitors and the bolometers of one
 * integrator. A row starts with PHI_RST high in the reset before the reference, which lasts a, and each
 * edge comes at least 20 ns after the one before.
@@ -68,8 +35,8 @@ VSIG PHI_SIG 0 pwl(0 {vdd} 40n {vdd} {40n+tedge} 0 {b+80n} 0 {b+80n+tedge} {vdd}
 VREF PHI_REF 0 pwl(0 0 80n 0 {80n+tedge} {vdd} {b+40n} {vdd} {b+40n+tedge} 0 {period} 0) r=0
 VC1 PHI_C1 0 pwl(0 {vdd} 120n {vdd} {120n+tedge} 0 {b+120n} 0 {b+120n+tedge} {vdd} {period} {vdd}) r=0
 VBC PHI_BC 0 {vdd}
-XIN VDDA VSSA VCOM SUM LS LCDS LB LC PHI_SIG PHI_REF PHI_BC input_standin
-XHOLD VDDA VSSA VCOM OUT RS_TOP RS_BOT SS_TOP SS_BOT PHI_TR PHI_SR PHI_TS PHI_SS hold_standin
+XIN VDDA VSSA VCOM SUM LS LCDS LB LC PHI_SIG PHI_REF PHI_BC input_unit
+XHOLD VDDA VSSA VCOM OUT RS_TOP RS_BOT SS_TOP SS_BOT PHI_TR PHI_SR PHI_TS PHI_SS hold
 
 * bolometers: R_B from VDET and R_C from CAL_OUT, and R_S and R_CDS to ground, set anew for each row
 * while their line is parked on VCOM. A source gives each resistance in kOhm, because ngspice takes only
