@@ -39,10 +39,10 @@ def _unit_length(kit, w, capacitance):
 
 # Capacitance in fF at tt that CM1 needs beyond (N k - 1) CM2, for the strays that stay on X and XM when
 # PHI_MIL opens: the gate-drain capacitance of M6, the OUT-X wiring, and CM1's coupling to XM through the
-# floating X1. Measured with the miller_split study bench on the extracted cells, and measured again once
-# the nulling resistor was added.
+# floating X1. Measured with the miller_split study bench on the extracted cells, and measured again after
+# each change to the amplifier (the nulling resistor, and the SKY130 resize for offset).
 STRAY_FF = {
-    "sky130A": {2: 117.8, 4: 309.8, 8: 659.2},
+    "sky130A": {2: 117.8, 4: 315.9, 8: 676.8},
     "ihp-sg13g2": {2: 164.4, 4: 392.2, 8: 733.0},
 }
 
