@@ -38,7 +38,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The loop bench left out the sampling phases, where an amplifier at 60 deg in the other phases had 33 to 48 deg, and the buffer loops had no row.
      - medium
      - loop_pm covers all five integrator phases at every built N and both buffer loops, and amp_gain covers every amplifier cell.
-     - amp_gain on ``amp`` runs in ``signoff run`` at three corners after extraction on both kits. The ``loop`` bench prints all six phases of ``integrator_n1`` to ``integrator_n8``, and loop_pm is met after extraction at tt, ss_hot and ff_cold, lowest 66.2 deg on SKY130 and 69.2 deg on SG13G2, both at ff_cold, with ``signoff sim signoff/column_KIT.toml loop`` at commit b41b54f (``doc/integrator_loop.rst``). ``signoff run`` in CI runs the same rows. The buffer loops are not built yet, under ``roic-*:cell:amp_buffer``.
+     - amp_gain on ``amp`` runs in ``signoff run`` at three corners after extraction on both kits. The ``loop`` bench prints all six phases of ``integrator_n1`` to ``integrator_n8``, and loop_pm is met after extraction at tt, ss_hot and ff_cold, lowest 64.4 deg on SKY130 at commit d6f5959 (``signoff run signoff/column_sky130.toml --only drc,lvs,pex,spec``) and 69.2 deg on SG13G2 at commit b41b54f (``signoff sim signoff/column_sg13g2.toml loop``), both at ff_cold (see the integrator loop margins document). ``signoff run`` in CI runs the same rows. The buffer loops are not built yet, under ``roic-*:cell:amp_buffer``.
    * - R6
      - The hand-model ratio check divided 0 by 0 with R_CDS = R_B, and plain equation (2) was off by up to 21 percent from switch resistance alone.
      - medium

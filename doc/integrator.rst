@@ -14,11 +14,11 @@ The Miller capacitor is split in the same way. Both sections hang from the Mille
 
 The lines leave the summing node while it still lags, and that charge divides by C2 in one integration and by C1 + C2 in the other. The reference integration must therefore have k times the C_F w_u of the signal integration, with k from ``roic.model.miller_trim``. Its C_F is C2 against N C2, and its Miller capacitor CM2 against CM1 + CM2, so (CM1 + CM2)/CM2 = N k and CM1/CM2 = N k - 1 (``roic.model.miller_ratio``). k is set by the bolometer conductance G (three bolometers of ``bolometer_kohm`` in parallel, 20 uS), the line capacitance ``line_pf`` (2 pF) and T_INT (8 us) of ``operating_point`` in ``specs/column.yaml``.
 
-The ratio that counts is the effective one, with every capacitance from OUT to X and XM included, and CM2 is not alone there. The nulling resistor is about 33 kOhm, so at the frequencies of the ramp X and XM are one node for this purpose. The gate-drain capacitance of M6 and the OUT-X wiring stay on X in both integrations. While PHI_MIL is low, CM1 also reaches X through its floating node X1, which the Miller array's X1 and X2 lanes and buses couple to X by about 50 to 60 fF on SKY130. These strays take 20 to 40 percent off the ratio, so the 16-unit Miller array cannot make it by itself. A trim capacitor CMT in its own array (``amp_nN_trim``) is added in parallel with CM1. It holds an even number of units no larger than a Miller unit, sized from the kit's model card figures so that CM1 + CMT = (N k - 1) CM2 plus a stray allowance. The allowance (``STRAY_FF`` in ``roic.cells.integrator``) was measured with the ``miller_split_n2``, ``_n4`` and ``_n8`` study testbenches and set in two steps until the effective ratio fell within 1 percent of the target, first (N - 1) k and, from commit ced6720, N k - 1 with the same allowance. A third step followed the nulling resistor (commit 0e4d5db).
+The ratio that counts is the effective one, with every capacitance from OUT to X and XM included, and CM2 is not alone there. The nulling resistor is about 40 kOhm on SKY130 and 24 kOhm on SG13G2, so at the frequencies of the ramp X and XM are one node for this purpose. The gate-drain capacitance of M6 and the OUT-X wiring stay on X in both integrations. While PHI_MIL is low, CM1 also reaches X through its floating node X1, which the Miller array's X1 and X2 lanes and buses couple to X by about 50 to 60 fF on SKY130. These strays take 20 to 40 percent off the ratio, so the 16-unit Miller array cannot make it by itself. A trim capacitor CMT in its own array (``amp_nN_trim``) is added in parallel with CM1. It holds an even number of units no larger than a Miller unit, sized from the kit's model card figures so that CM1 + CMT = (N k - 1) CM2 plus a stray allowance. The allowance (``STRAY_FF`` in ``roic.cells.integrator``) was measured with the ``miller_split_n2``, ``_n4`` and ``_n8`` study testbenches and set in two steps until the effective ratio fell within 1 percent of the target, first (N - 1) k and, from commit ced6720, N k - 1 with the same allowance. A third step followed the nulling resistor (commit 0e4d5db), and a fourth the SKY130 resize of the amplifier for offset (commit d6f5959).
 
 Each testbench holds two copies of the extracted integrator in reset with C1 in, one with PHI_MIL high and one with it low, and closes their loops through 1 GOhm at DC only. At 100 kHz the open-loop gain is gm1/(w C_M), so the ratio of the two gains less one is CM1/CM2 with every stray counted. Each split has its own deck, because the SG13G2 operating point of six copies in one deck does not converge.
 
-.. list-table:: Miller trim at tt, commit 0e4d5db
+.. list-table:: Miller trim at tt, SKY130 at commit d6f5959 and SG13G2 at commit 0e4d5db
    :header-rows: 1
 
    * - Kit
@@ -35,24 +35,24 @@ Each testbench holds two copies of the extracted integrator in reset with C1 in,
      - 117.8
      - 4 x 32.4 fF (3.875 um)
      - 1.2722
-     - 1.0242
-     - -0.05
+     - 1.0243
+     - -0.03
    * - SKY130
      - 4
      - 3.1481
-     - 309.8
-     - 6 x 57.6 fF (5.215 um)
-     - 4.4509
-     - 3.1427
-     - -0.17
+     - 315.9
+     - 6 x 58.5 fF (5.26 um)
+     - 4.4754
+     - 3.1463
+     - -0.06
    * - SKY130
      - 8
      - 7.6914
-     - 659.2
-     - 14 x 53.0 fF (5.0 um)
-     - 13.2391
-     - 7.6725
-     - -0.25
+     - 676.8
+     - 14 x 54.3 fF (5.06 um)
+     - 13.3853
+     - 7.6860
+     - -0.07
    * - SG13G2
      - 2
      - 1.0247
@@ -78,9 +78,43 @@ Each testbench holds two copies of the extracted integrator in reset with C1 in,
      - 7.6621
      - -0.38
 
-The effective ratios come from ``signoff sim signoff/study_KIT.toml miller_split_n2 miller_split_n4 miller_split_n8 --corner tt`` on the build of commit 0e4d5db, and the model card ratios from its build report. The nulling resistor of ``amp`` (commit 87ca059) put 44 fF (SKY130) and 109 fF (SG13G2) of gate capacitance on X and XM and left the effective ratios 1.9 and 2.2 percent low at N = 8, so the allowances at N = 4 and 8 were measured again (and at N = 2 on SKY130). At commit ced6720, before the resistor, the errors were -0.38 to -0.75 percent. Before the trim (commit 46a930f), the same testbenches gave 0.814, 2.212 and 4.486 on SKY130 and 0.745, 2.083 and 4.391 on SG13G2 (20 to 42 percent low), so the allowance is as large as a third of CM1 at N = 8. ``integrator_n1`` has no split and no trim.
+The effective ratios come from ``signoff sim signoff/study_KIT.toml miller_split_n2 miller_split_n4 miller_split_n8 --corner tt -j 2`` on the build of the commit named in the caption, and the model card ratios from its build report. The SKY130 resize of the amplifier left the errors at -0.03, -0.60 and -1.15 percent with the allowances of commit 0e4d5db (117.8, 309.8 and 659.2 fF), so the allowances at N = 4 and 8 were raised by 6.1 fF and 17.6 fF. Each step is the error times N k - 1 times the effective CM2, taken as CM2 and about 80 fF of strays on X. The nulling resistor of ``amp`` (commit 87ca059) put 44 fF (SKY130) and 109 fF (SG13G2) of gate capacitance on X and XM and left the effective ratios 1.9 and 2.2 percent low at N = 8, so the allowances at N = 4 and 8 were measured again (and at N = 2 on SKY130). At commit ced6720, before the resistor, the errors were -0.38 to -0.75 percent. Before the trim (commit 46a930f), the same testbenches gave 0.814, 2.212 and 4.486 on SKY130 and 0.745, 2.083 and 4.391 on SG13G2 (20 to 42 percent low), so the allowance is as large as a third of CM1 at N = 8. ``integrator_n1`` has no split and no trim.
 
-The allowance is a measured figure and holds only for this layout. A change to the amplifier, the Miller array or the cell's wiring must be followed by the three testbenches, and ``tests/test_integrator.py`` runs them on both kits and fails beyond 1 percent. Note that the allowance was set at tt. The strays and the MIM units do not track across corners, so the effective ratio moves at the other corners, which these testbenches can show with ``--corner``.
+The allowance is a measured figure and holds only for this layout. A change to the amplifier, the Miller array or the cell's wiring must be followed by the three testbenches, and ``tests/test_integrator.py`` runs them on both kits and fails beyond 1 percent. Note that the allowance was set at tt. The allowance is built of MIM units, which move with the capacitor corner, while the strays that it stands for do not, so the effective ratio is high where the MIM units are large (ss_hot, high capacitance) and low where they are small (ff_cold). The error grows with N, because the allowance is a larger share of CM1 there. The table gives the three corners from the same command with ``--corner tt,ss_hot,ff_cold``. The resize moved the errors at ss_hot and ff_cold by no more than 0.14 percent, so the spread belongs to the trim itself.
+
+.. list-table:: Error of the effective CM1/CM2 against N k - 1 at the three corners, SKY130, extracted (percent)
+   :header-rows: 1
+
+   * - N
+     - tt
+     - ss_hot
+     - ff_cold
+     - tt, commit be47d3e
+     - ss_hot, commit be47d3e
+     - ff_cold, commit be47d3e
+   * - 2
+     - -0.03
+     - +2.30
+     - -2.81
+     - -0.05
+     - +2.38
+     - -2.87
+   * - 4
+     - -0.06
+     - +3.35
+     - -4.12
+     - -0.17
+     - +3.30
+     - -4.22
+   * - 8
+     - -0.07
+     - +4.99
+     - -5.94
+     - -0.25
+     - +4.89
+     - -6.08
+
+The first three columns are from commit d6f5959. Only the tt column is trimmed, and within 0.5 percent.
 
 Ports
 -----
@@ -214,35 +248,35 @@ The amplifier sits on top, its width sets the cell's width, and its risers come 
 
 The height is set by ``cint_nN``, which is a narrow strip of units so the column stays narrow. Area could be saved by putting the capacitor beside the amplifier, at the cost of about 25 um of width.
 
-.. list-table:: Cell width x height, bounding box of the GDS that ``make build KIT=KIT N=2`` wrote at commit 0af307f (um)
+.. list-table:: Cell width x height, bounding box of the GDS that ``make build KIT=KIT N=2`` wrote, at commit d6f5959 on SKY130 and 0af307f on SG13G2 (um)
    :header-rows: 1
 
    * - Cell
      - SKY130
      - SG13G2
    * - integrator_n1
-     - 185.68 x 468.05
+     - 216.78 x 468.05
      - 217.86 x 611.46
    * - integrator_n2
-     - 191.32 x 518.70
+     - 222.42 x 518.88
      - 223.59 x 670.25
    * - integrator_n4
-     - 191.32 x 533.08
+     - 222.42 x 533.70
      - 223.59 x 691.96
    * - integrator_n8
-     - 191.32 x 567.67
+     - 222.42 x 569.02
      - 223.59 x 724.00
    * - amp_n1 (as amp)
-     - 176.82 x 117.41
+     - 207.92 x 117.41
      - 208.62 x 137.42
    * - amp_n2
-     - 180.86 x 157.46
+     - 211.96 x 157.63
      - 212.75 x 184.49
    * - amp_n8
-     - 180.86 x 206.43
+     - 211.96 x 207.78
      - 212.75 x 238.24
 
-The trim array stands above the Miller capacitor with its buses just right of it, which makes ``amp_n2`` to ``amp_n8`` 4 um wider than ``amp`` and 40 to 100 um taller. Every integrator is far wider than the 25 um column pitch, because ``amp`` alone is 177 um (SKY130) and 209 um (SG13G2) wide. The empty space above the amplifier's transistors and left of its Miller capacitor could take the trim array if the riser channel below it were moved.
+The trim array stands above the Miller capacitor with its buses just right of it, which makes ``amp_n2`` to ``amp_n8`` 4 um wider than ``amp`` and 40 to 100 um taller. Every integrator is far wider than the 25 um column pitch, because ``amp`` alone is 208 um (SKY130) and 209 um (SG13G2) wide. The empty space above the amplifier's transistors and left of its Miller capacitor could take the trim array if the riser channel below it were moved.
 
 Checks
 ------
@@ -425,7 +459,7 @@ The figures below come from ``signoff sim signoff/study_KIT.toml integrate cint_
      - 119.5
      - 119.4
 
-None of the twelve cases meets its limit, and each stays in ``tests/test_integrate.py`` as a strict expected failure with its figure. Two effects account for them.
+None of the twelve cases meets its limit, and each stays in ``tests/test_integrate.py`` as a strict expected failure with its figure. The SKY130 figures have moved since, and the test holds those of commit d6f5959: V_REF and V_SIG of 0.681 V and 0.619 V at N = 2 and 0.698 V and 0.503 V at N = 8, and V_SIG - V_REF of 515.1 mV and 230.7 mV with R_CDS = 150 kOhm. Before the resize of the amplifier for offset (commit be47d3e) the last two were 526.8 mV and 242.6 mV. Two effects account for the misses.
 
 - The line switches leave charge on the summing node as they open at the end of each integration. With R_CDS = 150 kOhm the reference current is zero, yet V_REF is 80.4 mV at N = 2 and 286.2 mV at N = 8 on SKY130 (114.1 mV and 356.7 mV on SG13G2), which is 103 to 169 fC on C2. The same charge lands on C1 + C2 in the signal integration, so it adds (N - 1)·Q/C_INT to V_REF - V_SIG. LINE_B and LINE_C carry no capacitance in the bench, so the line side of their switches cannot take its share of the channel charge. The ``switch_charge`` row holds the line side with a source and does not see this case.
 - The amplifier of the integrator has w_u of 1.1 to 1.45 MHz, against the 4 MHz that the architecture assumed. G/(C_F·w_u) is then about 0.77, and every swing is near 0.56 of equation (2), so equation (2) alone cannot come within 25 percent.
@@ -487,7 +521,7 @@ One ``integrate`` run simulates both integrators over 16 us. At commit 0afa89c, 
 Crossings
 ---------
 
-The specification's ranges allow corners that the three sign-off corners do not cover. The ``loop`` bench, whose ``loop_pm`` row is the integrator's binding row at every corner, was run once, outside CI, at the four crossings of ``signoff/crossings_KIT.toml`` on the extracted netlists with ``signoff sim signoff/crossings_KIT.toml loop --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc -j 2`` at commit 808e3dd. ``loop_pm`` holds at every crossing on both kits.
+The specification's ranges allow corners that the three sign-off corners do not cover. The ``loop`` bench, whose ``loop_pm`` row is the integrator's binding row at every corner, was run once, outside CI, at the four crossings of ``signoff/crossings_KIT.toml`` on the extracted netlists with ``signoff sim signoff/crossings_KIT.toml loop --corner ss_cold,ff_hot_low,ss_low_rc,ff_high_rc -j 2``, at commit d6f5959 on SKY130 and 808e3dd on SG13G2. ``loop_pm`` holds at every crossing on both kits.
 
 .. list-table:: Lowest loop margin over the 24 configurations at each crossing (deg), extracted
    :header-rows: 1
@@ -498,21 +532,21 @@ The specification's ranges allow corners that the three sign-off corners do not 
      - SG13G2
    * - ss_cold
      - ss, 3.0 V, -40 C, high
-     - 86.5 (integrator_n1, reset_sig)
+     - 88.9 (integrator_n1, either reset)
      - 77.5 (integrator_n1, reset_ref), 8 of 24 configurations
    * - ff_hot_low
      - ff, 3.0 V, 85 C, low
-     - 70.1 (integrator_n1, reset_sig)
+     - 69.9 (integrator_n1, either reset)
      - 69.3 (integrator_n1, reset_ref)
    * - ss_low_rc
      - ss, 3.0 V, 85 C, low
-     - 73.2 (integrator_n1, reset_sig)
+     - 73.1 (integrator_n1, either reset)
      - 71.3 (integrator_n1, reset_ref)
    * - ff_high_rc
      - ff, 3.6 V, -40 C, high
-     - 72.4 (integrator_n1, reset_ref)
+     - 71.9 (integrator_n1, either reset)
      - 73.6 (integrator_n1, reset_ref)
 
-The lowest margin at every crossing is above that of ff_cold (66.2 deg on SKY130, 69.2 deg on SG13G2), so the crossings break no row. At ff_hot_low the fast transistors run at the low supply and high temperature, where gm6 falls faster than gm1, as in the amplifier's own crossings (``doc/amp.rst``).
+The lowest margin at every crossing is above that of ff_cold (64.4 deg on SKY130, 69.2 deg on SG13G2), so the crossings break no row. Before the SKY130 resize for offset (commit 808e3dd) the SKY130 crossings gave 86.5, 70.1, 73.2 and 72.4 deg. At ff_hot_low the fast transistors run at the low supply and high temperature, where gm6 falls faster than gm1, as in the amplifier's own crossings (``doc/amp.rst``).
 
-The SG13G2 run at ss_cold did not finish. Its node sets follow VDD but not temperature, so at -40 C on the low supply the Newton iterations miss and every operating point falls back to gmin stepping and a transient run. The run was stopped after 40 min, when it had printed the two phases of the reference half of the row: 77.5 deg in reset_ref and 145.2 deg or no crossing in the reference integration. The slow, cold crossing is the one with the most margin on SKY130 (86.5 deg) and in the amplifier's own crossings.
+The SG13G2 run at ss_cold did not finish. Its node sets follow VDD but not temperature, so at -40 C on the low supply the Newton iterations miss and every operating point falls back to gmin stepping and a transient run. The run was stopped after 40 min, when it had printed the two phases of the reference half of the row: 77.5 deg in reset_ref and 145.2 deg or no crossing in the reference integration. The slow, cold crossing is the one with the most margin on SKY130 (88.9 deg) and in the amplifier's own crossings.

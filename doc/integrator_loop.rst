@@ -79,14 +79,14 @@ The SKY130 deck reaches its operating point by Newton iterations from node sets 
 Nulling resistor
 ----------------
 
-The first extracted runs, without a nulling resistor, gave 58.6 deg in reset_sig of ``integrator_n2`` and 59.1 deg in the resets of ``integrator_n1`` on SKY130 at ff_cold, under the 60 deg of ``loop_pm``, with 63.6 deg at tt. In reset the amplifier drives the 2 pF CDS line through the reset and line switches, and extraction adds the Miller array's lanes to the first-stage output, which lowers the second pole. A resistor in series with the Miller capacitor was swept on the SKY130 schematic at ff_cold: 0, 10, 20 and 40 kOhm gave 66.1, 70.8, 75.4 and 84.4 deg in the worst phase. ``amp`` now has a PMOS in triode with its gate on VSSA from the first-stage output X to the Miller node XM (``miller_resistor``). In the amplifier it is 28.9 kOhm on SKY130 and 23.6 kOhm on SG13G2 at tt (``doc/amp.rst`` gives every corner). It falls at ff_cold, where the margin is lowest, and rises at ss_hot, where the margin has room.
+The first extracted runs, without a nulling resistor, gave 58.6 deg in reset_sig of ``integrator_n2`` and 59.1 deg in the resets of ``integrator_n1`` on SKY130 at ff_cold, under the 60 deg of ``loop_pm``, with 63.6 deg at tt. In reset the amplifier drives the 2 pF CDS line through the reset and line switches, and extraction adds the Miller array's lanes to the first-stage output, which lowers the second pole. A resistor in series with the Miller capacitor was swept on the SKY130 schematic at ff_cold: 0, 10, 20 and 40 kOhm gave 66.1, 70.8, 75.4 and 84.4 deg in the worst phase. ``amp`` now has a PMOS in triode with its gate on VSSA from the first-stage output X to the Miller node XM (``miller_resistor``). In the amplifier it is 40.3 kOhm on SKY130 (1.0 um / 5.5 um since commit d6f5959, 28.9 kOhm at 4 um before) and 23.6 kOhm on SG13G2 at tt, and the Nulling resistor section of the Miller amplifier document gives every corner. It falls at ff_cold, where the margin is lowest, and rises at ss_hot, where the margin has room.
 
 Margins
 -------
 
-The reset and both sample phases have a feedback factor near 1 and the whole Miller capacitor, so their margins are those of the amplifier with its load, 66 to 91 deg. In reset the loop also carries the 2 pF line, and ``integrator_n1`` has the largest Miller-section share on X, so its resets set the minimum on both kits. The sample V_REF margin rises with N, because C2 alone is a smaller feedback factor with the whole Miller capacitor. The integrations cross over where the feedback factor has its pole, or not at all.
+The reset and both sample phases have a feedback factor near 1 and the whole Miller capacitor, so their margins are those of the amplifier with its load, 64 to 93 deg on SKY130. In reset the loop also carries the 2 pF line, and ``integrator_n1`` has the largest Miller-section share on X, so its resets set the minimum on both kits. The sample V_REF margin rises with N, because C2 alone is a smaller feedback factor with the whole Miller capacitor. The integrations cross over where the feedback factor has its pole, or not at all.
 
-.. list-table:: Lowest margin after extraction (deg), from ``signoff sim signoff/column_KIT.toml loop -j 3`` at commit b41b54f
+.. list-table:: Lowest margin after extraction (deg)
    :header-rows: 1
 
    * - Kit
@@ -94,18 +94,25 @@ The reset and both sample phases have a feedback factor near 1 and the whole Mil
      - ss_hot
      - ff_cold
      - Where
-   * - SKY130
+   * - SKY130, commit d6f5959
+     - 72.7
+     - 80.3
+     - 64.4
+     - integrator_n1 in either reset
+   * - SKY130, commit b41b54f
      - 73.0
      - 79.2
      - 66.2
      - integrator_n1 in either reset
-   * - SG13G2
+   * - SG13G2, commit b41b54f
      - 72.1
      - 75.7
      - 69.2
      - integrator_n1 in either reset
 
-.. list-table:: Phase margin (deg) and crossover (MHz), SKY130, ff_cold, extracted, same run
+The SKY130 row of commit d6f5959 is from ``signoff run signoff/column_sky130.toml --only drc,lvs,pex,spec -j 2``, and the rows of commit b41b54f from ``signoff sim signoff/column_KIT.toml loop -j 3``. The SKY130 resize of the amplifier for offset (see the Offset section of the Miller amplifier document) puts the load mirror's pole near 7 MHz, which the longer nulling resistor offsets at tt and ss_hot but not fully at ff_cold.
+
+.. list-table:: Phase margin (deg) and crossover (MHz), SKY130, ff_cold, extracted, commit d6f5959
    :header-rows: 1
 
    * - Phase
@@ -114,37 +121,37 @@ The reset and both sample phases have a feedback factor near 1 and the whole Mil
      - N = 4
      - N = 8
    * - reset_ref
-     - 66.2, 1.46
-     - 68.7, 1.24
-     - 72.7, 1.09
-     - 77.7, 0.88
+     - 64.5, 1.40
+     - 68.5, 1.18
+     - 73.3, 1.03
+     - 79.2, 0.83
    * - ref
-     - 122.8, 0.55
-     - 129.3, 0.52
-     - 140.0, 0.42
-     - 169.2, 0.11
+     - 124.7, 0.51
+     - 132.3, 0.46
+     - 145.1, 0.34
+     - no crossing
    * - sample_ref
-     - 73.6, 1.30
-     - 79.4, 0.84
-     - 85.3, 0.49
-     - 89.0, 0.24
+     - 72.8, 1.23
+     - 80.0, 0.78
+     - 86.0, 0.45
+     - 89.5, 0.21
    * - reset_sig
-     - 66.2, 1.46
-     - 67.7, 1.23
-     - 71.6, 1.08
-     - 76.7, 0.88
+     - 64.4, 1.40
+     - 67.4, 1.17
+     - 72.2, 1.02
+     - 78.2, 0.82
    * - sig
-     - 122.8, 0.55
-     - 130.3, 0.42
-     - 143.1, 0.28
+     - 124.7, 0.51
+     - 134.2, 0.36
+     - 150.0, 0.22
      - no crossing
    * - sample_sig
-     - 73.5, 1.30
-     - 74.6, 1.05
-     - 77.9, 0.90
-     - 81.9, 0.72
+     - 72.8, 1.23
+     - 75.2, 0.99
+     - 79.1, 0.84
+     - 83.7, 0.66
 
-.. list-table:: Phase margin (deg) and crossover (MHz), SG13G2, ff_cold, extracted, same run
+.. list-table:: Phase margin (deg) and crossover (MHz), SG13G2, ff_cold, extracted, commit b41b54f
    :header-rows: 1
 
    * - Phase
@@ -190,7 +197,7 @@ Step cross-check
 
 ``benches/loop_step.sp`` closes ``integrator_n2`` in the reset before the reference integration, with the same lines and hold capacitors as that phase, and steps the integrator's VCOM pin by 10 mV. A two-pole loop with a margin above 76.4 deg does not overshoot, and the built integrators do not, so on them the step bounds the margin from below only. ``tests/test_loop.py`` therefore builds a copy of the spec with the ``miller_shrunk`` fault applied, runs both benches at tt on its schematic, converts the overshoot into the margin that a two-pole loop needs for it, and requires the probe's margin within 10 deg of that value. A margin off by 20 deg fails it.
 
-.. list-table:: Step cross-check on the miller_shrunk copy, tt, schematic, ``tests/test_loop.py`` at commit 0e4d5db
+.. list-table:: Step cross-check on the miller_shrunk copy, tt, schematic, ``tests/test_loop.py``, at commit 3643fc6 on SKY130 and 0e4d5db on SG13G2
    :header-rows: 1
 
    * - Kit
@@ -198,9 +205,9 @@ Step cross-check
      - Overshoot (percent)
      - Margin implied by the overshoot (deg)
    * - SKY130
-     - 63.7
-     - 5.83
-     - 63.6
+     - 61.3
+     - 6.59
+     - 62.6
    * - SG13G2
      - 56.3
      - 11.42

@@ -15,16 +15,16 @@ CINT_ORDER = (1, 2, 4, 8)
 INJECTION = "the line switches leave 100 to 170 fC on SUM at the end of each integration, on C2 alone in the reference"
 SLOW = "w_u of 1.1 to 1.45 MHz makes G/(C_F w_u) about 0.75, not the 0.27 of a 4 MHz amplifier"
 MISSES = {
-    ("ratio", "sky130A", 2): f"V_REF 0.669 V against V_SIG 0.634 V, +5.5 percent: {INJECTION}",
-    ("ratio", "sky130A", 8): f"V_REF 0.804 V against V_SIG 0.616 V, +30.5 percent: {INJECTION}",
+    ("ratio", "sky130A", 2): f"V_REF 0.681 V against V_SIG 0.619 V, +10.1 percent: {INJECTION}",
+    ("ratio", "sky130A", 8): f"V_REF 0.698 V against V_SIG 0.503 V, +38.8 percent: {INJECTION}",
     ("ratio", "ihp-sg13g2", 2): f"V_REF 0.641 V against V_SIG 0.595 V, +7.7 percent: {INJECTION}",
     ("ratio", "ihp-sg13g2", 8): f"V_REF 0.748 V against V_SIG 0.577 V, +29.7 percent: {INJECTION}",
-    ("hand", "sky130A", 2): f"554 mV against 592 mV, -6.4 percent: {INJECTION}",
-    ("hand", "sky130A", 8): f"330 mV against 575 mV, -42.6 percent: {INJECTION}",
+    ("hand", "sky130A", 2): f"515 mV against 574 mV, -10.2 percent: {INJECTION}",
+    ("hand", "sky130A", 8): f"231 mV against 450 mV, -48.8 percent: {INJECTION}",
     ("hand", "ihp-sg13g2", 2): f"481 mV against 536 mV, -10.2 percent: {INJECTION}",
     ("hand", "ihp-sg13g2", 8): f"219 mV against 518 mV, -57.6 percent: {INJECTION}",
-    ("plain", "sky130A", 2): f"554 mV against 1056 mV, -47.6 percent: {SLOW}",
-    ("plain", "sky130A", 8): f"330 mV against 1056 mV, -68.8 percent: {SLOW}, and {INJECTION}",
+    ("plain", "sky130A", 2): f"515 mV against 1056 mV, -51.2 percent: {SLOW}",
+    ("plain", "sky130A", 8): f"231 mV against 1056 mV, -78.2 percent: {SLOW}, and {INJECTION}",
     ("plain", "ihp-sg13g2", 2): f"481 mV against 1023 mV, -53.0 percent: {SLOW}",
     ("plain", "ihp-sg13g2", 8): f"219 mV against 1023 mV, -78.6 percent: {SLOW}, and {INJECTION}",
 }
