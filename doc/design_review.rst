@@ -78,7 +78,7 @@ The last column names the test or run that covers each finding. Where that test 
      - After reset the summing node sits at VCOM + Vos, while idle lines sit at VCOM. Steering a 2 pF line onto it at the start of an integration leaves 0.67 Vos in V_SIG minus V_REF at N = 2 and 4.7 Vos at N = 8.
      - high
      - Each integration's lines join the summing node during the reset before it and leave break before make at its end, so no line charge and no VCOM path reaches the feedback capacitor while charge is counted. The offset of every amplifier cell is measured by Monte Carlo and given in its document.
-     - The offset of ``amp`` is 10.7 mV sigma on SKY130 and 4.2 mV on SG13G2 at tt over 40 seeds, from ``signoff sim signoff/study_KIT.toml amp_offset --samples 40`` on the extracted netlists at commit 441fe1a (``doc/amp.rst``). Lines and residual are not built yet, under ``roic-*:cell:column:line_offset`` and ``column_*:spec:cds_residual``.
+     - The offset of ``amp`` is 3.1 mV sigma on SKY130 (commit d6f5959, after a resize for offset, 10.7 mV at commit 441fe1a) and 4.4 mV on SG13G2 (commit be47d3e) at tt over 40 seeds, and that of the integrator's ``amp_n2`` 3.2 mV and 3.3 mV, from ``signoff sim signoff/study_KIT.toml amp_offset amp_n2_offset --samples 40`` on the extracted netlists (see the Offset section of the Miller amplifier document). Lines and residual are not built yet, under ``roic-*:cell:column:line_offset`` and ``column_*:spec:cds_residual``.
    * - S3
      - The column bus capacitance had no value and no row checked the read time. With 10 pF, a read from 2.7 V to 1.65 V and then to 0.6 V on 3 uA takes 7 us against the 5 us window at N = 2.
      - medium
