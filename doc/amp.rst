@@ -519,7 +519,7 @@ The kit's mismatch model for the 3.3 V devices is a threshold shift alone, with 
 
 Before the resize the load mirror ran in weak inversion (gm/Id of 18) with the output stage's unit, so its threshold mismatch counted twice over at the input. In strong inversion gm3 grows as sqrt(W/L) and sigma(Vt) falls as 1/sqrt(W L), so the mirror's share of the offset goes as 1/L and does not depend on W. Its length therefore sets the offset, and a narrow unit keeps the gate capacitance on the mirror node low. The 1.0 um / 6 um unit has a third of the old share. The input pair has four times its old gate area at the same W/L, which halves its share and keeps gm1, and so the unity-gain frequency, within 5 percent.
 
-The long load costs phase margin, because the mirror pole at D1 falls from far above the unity-gain frequency to near 7 MHz. In trial builds that were not committed, with the pair and the load in rows of two units, the extracted loop bench gave a lowest margin at ff_cold of 61.2 deg with MZ at 4 um, 5 deg under that of commit be47d3e, and 63.7 deg with MZ at 5.5 um. Four rows of one unit took 12 fF of coupling from D1 to X and the cell 32 um narrower, and the margin to 64.4 deg. An output stage with the load's current density, which would remove the systematic offset, is not used. In a schematic run of that variant (M6 as 20 fingers of 1.0 um / 6 um, from a netlist written for the purpose and not committed), gm6 fell from 93 uS to 32 uS and the margin of ``amp`` at ff_cold from 76 deg to 45 deg.
+The long load costs phase margin, because the mirror pole at D1 falls from far above the unity-gain frequency to near 7 MHz. In trial builds that were not committed, with the pair and the load in rows of two units, the extracted loop bench gave a lowest margin at ff_cold of 61.2 deg with MZ at 4 um, 5 deg under the 66.1 deg of commit 995aa99, and 63.7 deg with MZ at 5.5 um. Four rows of one unit took 12 fF off the coupling from D1 to X, made the cell 32 um narrower and raised the margin to 64.4 deg. An output stage with the load's current density, which would remove the systematic offset, is not used. In a schematic run of that variant (M6 as 20 fingers of 1.0 um / 6 um, from a netlist written for the purpose and not committed), gm6 fell from 93 uS to 32 uS and the margin of ``amp`` at ff_cold from 76 deg to 45 deg.
 
 Crossings
 ---------
