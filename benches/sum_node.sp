@@ -1,7 +1,10 @@
 sum_node: capacitance C_S of the summing node of integrator_n2 and integrator_n8 with the input unit and its lines
 * Each integrator stands in its signal integration with its output and feedback node held at VCOM, and its
 * summing node is driven with 1 V of AC at VCOM. At 100 kHz the imaginary part of the current into SUM is
-* omega (C_S + C_F) and that out of FB is omega C_F, so C_S comes without the value of C_INT.
+* omega (C_S + C_F) and that out of FB is omega C_F, so C_S comes without the value of C_INT. The amplifier
+* has no bias current: a biased first stage would swing X and XM by gm1/(omega CM) against the held output,
+* and their few fF of coupling to SUM would count many times over. Its input pair then adds only its overlap
+* capacitance, which leaves C_S short by the channel part of M1's gate capacitance.
 
 * supplies and the controls of the signal integration
 VDD VDDA 0 {vdd}
@@ -25,14 +28,14 @@ CLS LS VSSA 2p
 CLCDS LCDS VSSA 2p
 .ends
 
-* each integrator with its own bias, SUM driven and FB and OUT held
-IB2 VDDA IBIAS2 1u
+* each integrator with SUM driven and FB and OUT held
+IB2 VDDA IBIAS2 0
 X2 VDDA VSSA VCOM IBIAS2 SUM2 OUT2 FB2 PHI_RST PHI_C1 PHI_MIL integrator_n2
 XL2 SUM2 VCOM VDDA VSSA PHI_SIG PHI_REF PHI_BC lines
 VSUM2 SUM2 VCOM dc 0 ac 1
 VFB2 FB2 VCOM 0
 VOUT2 OUT2 VCOM 0
-IB8 VDDA IBIAS8 1u
+IB8 VDDA IBIAS8 0
 X8 VDDA VSSA VCOM IBIAS8 SUM8 OUT8 FB8 PHI_RST PHI_C1 PHI_MIL integrator_n8
 XL8 SUM8 VCOM VDDA VSSA PHI_SIG PHI_REF PHI_BC lines
 VSUM8 SUM8 VCOM dc 0 ac 1

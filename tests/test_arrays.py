@@ -346,7 +346,7 @@ def test_named_cell_without_labels_fails(tmp_path):
 # Every build
 ARRAY_CELLS = {"current_mirror.gds": ["current_mirror"], "diff_pair.gds": ["diff_pair"],
                "amp.gds": ["current_mirror", "diff_pair", "load_mirror", "output_stage", "amp_miller"],
-               "chold.gds": ["chold"], "hold.gds": ["chold", "switch_sample_nmos", "switch_sample_pmos"]}
+               "chold.gds": ["chold"], "hold.gds": ["chold"]}
 ARRAY_CELLS |= {f"cint_n{split}.gds": [f"cint_n{split}"] for split in (1, 2, 4, 8)}
 
 

@@ -25,11 +25,15 @@ SWITCHES = {
     "C1B": ("FB", "B1", "PHI_C1", "switch_reset"),
     "PKT": ("T1", "VCOM", "PHI_C1", "switch_park"),
     "PKB": ("B1", "VCOM", "PHI_C1", "switch_park"),
-    "MIL": ("XM", "X1", "PHI_MIL", "switch_reset"),
+    "MIL": ("XM", "X1", "PHI_MIL", "switch_miller"),
 }
 
-# k of the Miller trim for 20 uS and 2 pF lines over 8 us, worked out by hand
-HAND_K = {2: 20.5 / 20.25, 4: 21.0 / 20.25, 8: 22.0 / 20.25}
+# k = (G + N C_S/T_INT)/(G + C_S/T_INT) by hand, G = 20 uS, C_S = 2 pF of line and the node of each kit:
+# 3.28 pF on SKY130 gives C_S/T_INT = 0.66 uS and 3.59 pF on SG13G2 0.69875 uS
+HAND_K = {
+    "sky130A": {2: 21.32 / 20.66, 4: 22.64 / 20.66, 8: 25.28 / 20.66},
+    "ihp-sg13g2": {2: 21.3975 / 20.69875, 4: 22.795 / 20.69875, 8: 25.59 / 20.69875},
+}
 
 
 def subcircuits(text):
@@ -63,8 +67,16 @@ def test_ports_and_switches(builds, kit, split):
     found = instances(lines)
     expected = SWITCHES if split > 1 else {"RST": SWITCHES["RST"]}
     for name, (a, b, phase, cell) in expected.items():
-        assert found[name] == ([a, b, phase, "VDDA", "VSSA"], cell), f"{name} is {found[name]}"
-    assert set(found) == set(expected) | {"AMP", "CINT"}
+        extra = ["MILB"] if name == "MIL" else []
+        assert found[name] == ([a, b, phase, "VDDA", "VSSA", *extra], cell), f"{name} is {found[name]}"
+    assert set(found) == set(expected) | {"AMP", "CINT"} | ({"COMP"} if split > 1 else set())
+
+    # Miller compensation: a PMOS with source and drain on XM, its gate on the Miller switch's PHI_B
+    if split > 1:
+        comp = dict(zip(cells[f"comp_n{split}"][0], found["COMP"][0]))
+        assert found["COMP"][1] == f"comp_n{split}"
+        assert (comp["XM"], comp["MILB"], comp["VDDA"]) == ("XM", "MILB", "VDDA")
+        assert any(line.split()[1:5] == ["XM", "MILB", "XM", "VDDA"] for line in cells[f"comp_n{split}"][1])
 
     # amplifier inputs and outputs, capacitor plates
     amp_ports = cells[f"amp_n{split}"][0]
@@ -115,7 +127,7 @@ def test_miller_sections_are_trimmed(builds, kit, split):
     if split == 1:
         assert total["CM1"] == 0.0
         return
-    wanted = (split * HAND_K[split] - 1) * total["CM2"] + STRAY_FF[kit][split]
+    wanted = (split * HAND_K[kit][split] - 1) * total["CM2"] + STRAY_FF[kit][split]
     print(f"{kit} N = {split}: CM1 + CMT = {total['CM1']:.1f} fF from the netlist, "
           f"(N k - 1) CM2 + strays = {wanted:.1f} fF by hand")
     assert total["CM1"] == pytest.approx(wanted, rel=0.005)
@@ -125,16 +137,21 @@ def test_miller_sections_are_trimmed(builds, kit, split):
 SPLIT_LIMIT = 1.0  # percent
 
 
-def split_problems(figures):
-    """Errors of the effective CM1/CM2 beyond SPLIT_LIMIT, one figure for each split."""
-    problems = []
+def split_errors(figures, targets):
+    """Error in percent of the effective CM1/CM2 against its target N k - 1, one figure for each split."""
+    errors = {}
     for split in (2, 4, 8):
         values = figures.get(f"miller_split_n{split}", [])
         if len(values) != 1:
             raise FigureError(f"{len(values)} miller_split_n{split} figures, not 1")
-        if abs(values[0]) > SPLIT_LIMIT:
-            problems.append(f"N = {split}: CM1/CM2 {values[0]:+.3f} percent off N k - 1")
-    return problems
+        errors[split] = 100 * (values[0] / targets[split] - 1)
+    return errors
+
+
+def split_problems(figures, targets):
+    """Errors of the effective CM1/CM2 beyond SPLIT_LIMIT."""
+    return [f"N = {split}: CM1/CM2 {error:+.3f} percent off N k - 1"
+            for split, error in split_errors(figures, targets).items() if abs(error) > SPLIT_LIMIT]
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -148,29 +165,35 @@ def test_effective_split_of_the_extracted_cells(builds, kit, tmp_path):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     assert result.returncode == 0, f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}"
     figures = read_figures(out / "spec" / "values.csv")
-    for split in (2, 4, 8):
-        print(f"  integrator_n{split}: CM1/CM2 {figures[f'miller_split_n{split}'][0]:+.3f} percent off N k - 1")
-    assert split_problems(figures) == []
+    targets = {split: trim_ratio(kits.load(kit), spec.load(SPEC, kit), split) for split in (2, 4, 8)}
+    for split, error in split_errors(figures, targets).items():
+        print(f"  integrator_n{split}: CM1/CM2 {error:+.3f} percent off N k - 1 = {targets[split]:.4f}")
+    assert split_problems(figures, targets) == []
+
+
+TARGETS = {2: 1.06, 4: 3.38, 8: 8.79}
 
 
 @pytest.mark.parametrize("error", [-1.01, 1.01])
 def test_split_just_past_the_limit_is_caught(error):
-    figures = {"miller_split_n2": [0.0], "miller_split_n4": [error], "miller_split_n8": [0.99]}
-    assert split_problems(figures) == [f"N = 4: CM1/CM2 {error:+.3f} percent off N k - 1"]
+    figures = {"miller_split_n2": [1.06], "miller_split_n4": [3.38 * (1 + error / 100)],
+               "miller_split_n8": [8.79 * 1.0099]}
+    assert split_problems(figures, TARGETS) == [f"N = 4: CM1/CM2 {error:+.3f} percent off N k - 1"]
 
 
 def test_missing_split_figure_fails():
     with pytest.raises(FigureError):
-        split_problems({"miller_split_n2": [0.0], "miller_split_n8": [0.0]})
+        split_problems({"miller_split_n2": [1.06], "miller_split_n8": [8.79]}, TARGETS)
     with pytest.raises(FigureError):
-        split_problems({"miller_split_n2": [0.0], "miller_split_n4": [0.0, 0.1], "miller_split_n8": [0.0]})
+        split_problems({"miller_split_n2": [1.06], "miller_split_n4": [3.38, 3.4], "miller_split_n8": [8.79]}, TARGETS)
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("split", (2, 4, 8))
-def test_trim_ratio_matches_the_hand_value(split):
-    value = trim_ratio(kits.load("sky130A"), spec.load(SPEC, "sky130A"), split)
-    print(f"N = {split}: N k - 1 = {value:.5f}, by hand {split * HAND_K[split] - 1:.5f}")
-    assert value == pytest.approx(split * HAND_K[split] - 1, rel=1e-9)
+def test_trim_ratio_matches_the_hand_value(kit, split):
+    value = trim_ratio(kits.load(kit), spec.load(SPEC, kit), split)
+    print(f"{kit} N = {split}: N k - 1 = {value:.5f}, by hand {split * HAND_K[kit][split] - 1:.5f}")
+    assert value == pytest.approx(split * HAND_K[kit][split] - 1, rel=1e-9)
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -178,6 +201,7 @@ def test_no_trim_without_lines_or_strays(kit, monkeypatch):
     monkeypatch.setitem(STRAY_FF, kit, {2: 0.0, 4: 0.0, 8: 0.0})
     data = copy.deepcopy(yaml.safe_load(SPEC.read_text()))
     data["operating_point"]["line_pf"] = 0.0
+    data["summing_node"][kit]["node_pf"] = 0.0
     trim, ratio = trim_unit(kits.load(kit), data, 2)
     print(f"{kit} N = 2 with no line capacitance and no strays: trim {trim}, CM1/CM2 = {ratio}")
     assert trim is None and ratio == 1.0

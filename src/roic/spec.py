@@ -57,6 +57,9 @@ SCHEMA = {
     "resistor": {
         "*kit": {"unit_w": _number(0.35, 10.0), "unit_l": _number(0.5, 100.0)},
     },
+    "summing_node": {
+        "*kit": {"node_pf": _number(0.0, 20.0)},
+    },
     "capacitors": {
         "split": {f"n{split}": ("split", split, 16) for split in SPLITS},
         "*kit": {"cint": MIM, "chold": MIM},

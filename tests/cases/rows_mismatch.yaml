@@ -28,6 +28,9 @@ resistor:
   sky130A: {unit_w: 0.69, unit_l: 7.9}
   ihp-sg13g2: {unit_w: 0.5, unit_l: 7.6}
 
+summing_node:
+  sky130A: {node_pf: 3.28}
+  ihp-sg13g2: {node_pf: 3.59}
 capacitors:
   split: {n1: [0, 16], n2: [8, 8], n4: [12, 4], n8: [14, 2]}
   sky130A:

@@ -20,11 +20,16 @@ TRUNK_ORDER = ["VSSA", "VDDA", "PHI_RST", "PHI_C1", "PHI_MIL", "MILB", "IBIAS", 
                "VCOM", "SUM"]
 
 
+def summing_node(kit, spec):
+    """C_S in F, everything on the summing node of a counting integrator but the feedback capacitor."""
+    return (spec["operating_point"]["line_pf"] + spec["summing_node"][kit.NAME]["node_pf"]) * 1e-12
+
+
 def trim_ratio(kit, spec, split):
     """CM1/CM2 that the Miller capacitor of the integrator at N = split is trimmed to, N k - 1."""
     point = spec["operating_point"]
     conductance = 3 / (point["bolometer_kohm"] * 1e3)
-    return miller_ratio(split, conductance, point["line_pf"] * 1e-12, point["t_int_us"] * 1e-6)
+    return miller_ratio(split, conductance, summing_node(kit, spec), point["t_int_us"] * 1e-6)
 
 
 def _unit_length(kit, w, capacitance):
@@ -40,8 +45,8 @@ def _unit_length(kit, w, capacitance):
 # floating X1. Measured with the miller_split study bench on the extracted cells, and measured again after
 # each change to the amplifier (the nulling resistor, and the SKY130 resize for offset).
 STRAY_FF = {
-    "sky130A": {2: 117.8, 4: 315.9, 8: 676.8},
-    "ihp-sg13g2": {2: 164.4, 4: 392.2, 8: 733.0},
+    "sky130A": {2: 117.8, 4: 323.6, 8: 716.3},
+    "ihp-sg13g2": {2: 164.4, 4: 392.2, 8: 785.3},
 }
 
 

@@ -51,22 +51,23 @@ def side(kit, name, kind, w, l, columns, low=False):
     dummy_gate = info["off"] if kind in CLOCKED else rail
     gates = {prefix: info["on"], f"{prefix}DA": dummy_gate, f"{prefix}DB": dummy_gate, f"{prefix}I": "PHI"}
     drains = {prefix: ("A", "B"), f"{prefix}DA": "A", f"{prefix}DB": "B", f"{prefix}I": "PHI_B"}
+    # The switch is no matched array, so it has no end dummies and no dummy rows: every extracted device is
+    # simulated in every column run. The half-size dummies stay, because they cancel the channel charge.
     drawing = Drawing(kit, f"{name}_{kind}")
-    array = Array(drawing, kind, w, l, units, gates=gates, drains=drains, source=sources, rail=rail).build()
+    array = Array(drawing, kind, w, l, units, gates=gates, drains=drains, source=sources, rail=rail,
+                  dummies=False).build()
     nets = list(array.bus_x)
-    outer = array.finish(info["ring"], {net: net for net in nets})
+    outer = array.finish(info["ring"], {net: net for net in nets}, labels=False)
     drawing.port_tops = {net: (array.bus_x[net], outer[3]) for net in nets}
 
-    # schematic of the same units, end dummies and dummy rows
+    # schematic of the same units, the empty halves of the inverter rows on the rail
     fingers = 2 * columns
     devices = [
         Device(prefix, kind, ("B", info["on"], "A", rail), w, l, m=2 * fingers),
         Device(f"{prefix}DA", kind, ("A", dummy_gate, "A", rail), w, l, m=fingers, dummy=True),
         Device(f"{prefix}DB", kind, ("B", dummy_gate, "B", rail), w, l, m=fingers, dummy=True),
         Device(f"{prefix}I", kind, ("PHI_B", "PHI", rail, rail), w, l, m=fingers),
-        Device(f"{prefix}EA", kind, ("A", "A", "A", rail), w, l, m=4, dummy=True),
-        Device(f"{prefix}EB", kind, ("B", "B", "B", rail), w, l, m=4, dummy=True),
-        Device(f"{prefix}ER", kind, (rail, rail, rail, rail), w, l, m=4 + fingers + 2 * (fingers + 2), dummy=True),
+        Device(f"{prefix}ER", kind, (rail, rail, rail, rail), w, l, m=fingers, dummy=True),
     ]
     return devices, drawing
 
@@ -112,7 +113,7 @@ def switch(kit, name, size, low=False, phase_b=False):
                       f"a half-width dummy of each device on A and on B, clocked for {' and '.join(CLOCKED)} "
                       f"and held off otherwise, PHI_B inverter of "
                       f"{main[0] / 2:g} um and {main[1] / 2:g} um; each device type in its own common-centroid "
-                      "array with end dummies and dummy rows, NMOS in a p-tap ring, PMOS in an n-tap ring")
+                      "array without end dummies or dummy rows, NMOS in a p-tap ring, PMOS in an n-tap ring")
     return cell
 
 
