@@ -4,6 +4,7 @@ from ..cell import Cell, Device
 from ..layout.draw import Drawing, LayoutError
 from ..layout.mos import Array
 from ..layout.route import TRUNK, close_block, place_columns, side_by_side, trunks
+from .logic import gate_block, gate_devices
 from .switch import CLOCKED, SIDES
 
 PORTS = ["VDDA", "VSSA", "VCOM", "SUM", "LINE_S", "LINE_CDS", "LINE_B", "LINE_C", "PHI_SIG", "PHI_REF", "PHI_BC"]
@@ -144,12 +145,7 @@ def gap_devices(size, suffix, phi):
         ("PARKA", "pmos", "logic", ("VDDA", phi, park_mid)),
         ("PARKB", "pmos", "logic", (park, later, park_mid)),
     ]
-    devices, named = [], {}
-    for function, kind, array, (drain, gate, source) in table:
-        name = f"{SIDES[kind]['prefix']}{function}_{suffix}"
-        w, l = widths[kind, array]
-        devices.append(Device(name, kind, (drain, gate, source, SIDES[kind]["rail"]), w, l, m=2))
-        named[kind, function] = name
+    devices, named = gate_devices(table, widths, suffix)
 
     # one unit a device: the NMOS logic in one row, the PMOS logic in rows by source, a delay device a row
     rows = {
@@ -169,25 +165,13 @@ def gap_logic(kit, name, size):
     (block, its ports in riser order) for each generator."""
     devices, blocks = [], []
     for suffix, phi in GENERATORS:
-        made, widths, rows = gap_devices(size, suffix, phi)
+        made, _widths, rows = gap_devices(size, suffix, phi)
         devices += made
-        found = {device.name: device for device in made}
-        children = []
-        for (kind, array), (units, sources) in rows.items():
-            w, l = widths[kind, array]
-            names = [unit for row in units for unit in row]
-            child = Drawing(kit, f"{name}_{suffix.lower()}_{kind}_{array}")
-            built = Array(child, kind, w, l, units, gates={unit: found[unit].nets[1] for unit in names},
-                          drains={unit: found[unit].nets[0] for unit in names}, source=sources,
-                          rail=SIDES[kind]["rail"], dummies=False).build()
-            outer = built.finish(SIDES[kind]["ring"], {}, labels=False)
-            child.port_tops = {net: (x, outer[3]) for net, x in built.bus_x.items()}
-            children.append(child)
 
         # the row sources of each NOR's PMOS pair stay inside their array
-        block = Drawing(kit, f"{name}_{suffix.lower()}")
         chain = [f"{net}_{suffix}" for net in ("PHI_B", "LATE", "LATE_B", "LATER")]
-        side_by_side(block, children, ["VSSA", "VDDA", phi, *chain, f"JOIN_{suffix}", f"PARK_{suffix}"], [])
+        order = ["VSSA", "VDDA", phi, *chain, f"JOIN_{suffix}", f"PARK_{suffix}"]
+        block = gate_block(kit, f"{name}_{suffix.lower()}", made, rows, order)
         blocks.append((block, [phi, f"PARK_{suffix}", f"JOIN_{suffix}", "VSSA", "VDDA"]))
     return devices, blocks
 
