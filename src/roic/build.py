@@ -28,7 +28,7 @@ def cells(kit, spec, splits):
 
     # take the amplifier's mirror and output stage for the integrators from any N; they do not change with it
     integrators = integrator_cells(kit, spec, parts | {"amp": amps[splits[0]]} | common)
-    held = {"hold": hold(kit, common)}
+    held = {"hold": hold(kit, spec, common)}
     pair = switch_pair(kit, "switch_pair", spec["switches"][kit.NAME]["switch_line"])
     steering = {"switch_pair": pair, "input_unit": input_unit(kit, spec, common | {"switch_pair": pair})}
     return {split: parts | {"amp": amps[split]} | common | integrators | held | steering for split in splits}

@@ -27,6 +27,7 @@ MOS = {"finger_w": _number(0.42, 20.0), "l": _number(0.5, 20.0), "rows": _count(
 LOGIC = {"nmos_w": _number(0.42, 20.0), "pmos_w": _number(0.42, 20.0), "l": _number(0.5, 20.0)}
 DELAY = {"nmos_w": _number(0.42, 20.0), "nmos_l": _number(0.5, 20.0), "pmos_w": _number(0.42, 20.0),
          "pmos_l": _number(0.5, 20.0)}
+CLEAR = {"nmos_w": _number(0.42, 20.0), "l": _number(0.5, 20.0), "units": _count(1, 16)}
 SWITCH = {"nmos_w": _number(0.42, 20.0), "pmos_w": _number(0.42, 20.0), "l": _number(0.5, 20.0),
           "columns": _count(2, 16, even=True)}
 
@@ -66,6 +67,9 @@ SCHEMA = {
     },
     "input_unit": {
         "*kit": {"logic": LOGIC, "delay": DELAY},
+    },
+    "hold": {
+        "*kit": {"logic": LOGIC, "clear": CLEAR},
     },
 }
 

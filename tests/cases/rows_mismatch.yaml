@@ -47,3 +47,8 @@ input_unit:
   sky130A:
     logic: {nmos_w: 1.0, pmos_w: 1.0, l: 0.5}
     delay: {nmos_w: 1.0, nmos_l: 7.0, pmos_w: 1.0, pmos_l: 4.2}
+
+hold:
+  sky130A:
+    logic: {nmos_w: 1.0, pmos_w: 1.0, l: 0.5}
+    clear: {nmos_w: 4.0, l: 0.5, units: 2}

@@ -123,3 +123,8 @@ input_unit:
   ihp-sg13g2:
     logic: {nmos_w: 1.0, pmos_w: 1.0, l: 0.55}
     delay: {nmos_w: 1.0, nmos_l: 7.0, pmos_w: 1.0, pmos_l: 3.5}
+
+hold:
+  ihp-sg13g2:
+    logic: {nmos_w: 1.0, pmos_w: 1.0, l: 0.55}
+    clear: {nmos_w: 4.0, l: 0.55, units: 2}

@@ -188,9 +188,10 @@ class Array:
         if self.strip is not None:
             tap_strip(drawing, ring_kind, inner[0], inner[2], self.strip)
 
-        # buses up to the top edge
+        # buses up to the top edge; a rail that no unit uses starts at the ring
         for net, x in self.bus_x.items():
-            drawing.rect("m3", (x - kit.BUS // 2, self.bus_low[net] - 200, x + kit.BUS // 2, outer[3]))
+            low = self.bus_low.get(net, ring_middle)
+            drawing.rect("m3", (x - kit.BUS // 2, low - 200, x + kit.BUS // 2, outer[3]))
             if net in ports:
                 drawing.pin("m3", (x - kit.BUS // 2, outer[3] - 600, x + kit.BUS // 2, outer[3]), ports[net])
 
