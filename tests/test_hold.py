@@ -6,12 +6,14 @@ import subprocess
 
 import klayout.db as kdb
 import pytest
+import yaml
 
-from conftest import KITS, ROOT
+from conftest import KITS, ROOT, SPEC
 from roic import kits
 from roic.model import (HOLD_TAU_LIMIT, ModelError, hold_tau, hold_tau_problems, tracking_mismatch,
                         worst_hold_tau)
 from roic.rules.guard_ring import check_gds
+from test_input_unit import devices, level
 from test_integrator import instances, subcircuits
 from test_klayout_lvs import line_of, run_stage
 from test_mim import STUDIES
@@ -42,6 +44,85 @@ def test_ports_and_switches(builds, kit):
     assert set(found) == set(SWITCHES) | {"CHOLD"}
 
 
+# clear of each capacitor: its devices' nets (drain, gate, source) and its controls and bottom plate
+def clear_nets(suffix, top, bottom, plate):
+    inverted, cleared, middle = f"{top}_B", f"CLR_{suffix}", f"CLR_MID_{suffix}"
+    return {
+        f"MNINV_{suffix}": (inverted, top, "VSSA"),
+        f"MNNORA_{suffix}": (cleared, inverted, "VSSA"),
+        f"MNNORB_{suffix}": (cleared, bottom, "VSSA"),
+        f"MPINV_{suffix}": (inverted, top, "VDDA"),
+        f"MPNORA_{suffix}": (middle, inverted, "VDDA"),
+        f"MPNORB_{suffix}": (cleared, bottom, middle),
+        f"MNCLR_{suffix}": (plate, cleared, "VCOM"),
+    }
+
+
+CLEARS = {"R": ("PHI_TR", "PHI_SR", "RS_BOT"), "S": ("PHI_TS", "PHI_SS", "SS_BOT")}
+
+
+def hold_devices(builds, kit):
+    _ports, lines = subcircuits((builds(kit) / "spice" / "hold.spice").read_text())["hold"]
+    return devices(lines, kit)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_clear_devices_on_their_nets(builds, kit):
+    found = {name: ((drain, gate, source), (w, l, m)) for name, _kind, drain, gate, source, w, l, m
+             in hold_devices(builds, kit)}
+    size = yaml.safe_load(SPEC.read_text())["hold"][kit]
+    expected = {}
+    for suffix, nets in CLEARS.items():
+        expected |= clear_nets(suffix, *nets)
+    assert set(found) == set(expected)
+    for name, nets in expected.items():
+        assert found[name][0] == nets, f"{name} has nets {found[name][0]}"
+
+    # every logic device one two-finger unit, the clear NMOS of the spec's units, C_RS and C_SS alike
+    for suffix in CLEARS:
+        switch = found[f"MNCLR_{suffix}"][1]
+        clear = size["clear"]
+        print(f"{kit} MNCLR_{suffix}: {switch[2]} fingers of {switch[0]} x {switch[1]} um")
+        assert switch == (clear["nmos_w"], clear["l"], 2 * clear["units"])
+        for name in clear_nets(suffix, *CLEARS[suffix]):
+            if name != f"MNCLR_{suffix}":
+                kind = "nmos" if name.startswith("MN") else "pmos"
+                assert found[name][1] == (size["logic"][f"{kind}_w"], size["logic"]["l"], 2)
+    for name in clear_nets("R", *CLEARS["R"]):
+        assert found[name][1] == found[name[:-1] + "S"][1]
+
+
+STATES = [(0, 0), (0, 1), (1, 1), (1, 0)]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("suffix", CLEARS)
+@pytest.mark.parametrize("top_level, bottom_level", STATES)
+def test_clear_closes_only_between_the_two_controls(builds, kit, suffix, top_level, bottom_level):
+    found = hold_devices(builds, kit)
+    top, bottom, _plate = CLEARS[suffix]
+    values = {"VDDA": 1, "VSSA": 0, top: top_level, bottom: bottom_level}
+    values[f"{top}_B"] = level(f"{top}_B", values, found)
+    cleared = level(f"CLR_{suffix}", values, found)
+    print(f"{kit} {top} {top_level}, {bottom} {bottom_level}: CLR_{suffix} {cleared}")
+    assert cleared == (top_level and not bottom_level)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("suffix", CLEARS)
+def test_clear_stays_open_at_the_end_of_a_count(builds, kit, suffix):
+    found = hold_devices(builds, kit)
+    top, bottom, _plate = CLEARS[suffix]
+
+    # the top-plate control has fallen and its inverter has not yet followed
+    values = {"VDDA": 1, "VSSA": 0, top: 0, bottom: 1, f"{top}_B": 0}
+    assert level(f"CLR_{suffix}", values, found) == 0
+
+    # the bottom-plate control falls 20 ns later, after the inverter
+    values = {"VDDA": 1, "VSSA": 0, top: 0, bottom: 0, f"{top}_B": 1}
+    assert level(f"CLR_{suffix}", values, found) == 0
+
+
 def top_and_labels(gds, kit):
     """Name and bounding box in um of the top cell of a GDS file, and the texts on its own fourth-metal labels."""
     layout = kdb.Layout()
@@ -60,14 +141,15 @@ def test_cell_builds_with_its_pins_and_ring(builds, kit):
     assert name == "hold"
     assert texts == set(PORTS)
 
-    # every device of the four switches and of chold inside a closed ring, and nothing else
+    # every device of the four switches, of chold and of the two clears inside a closed ring, and nothing else
     module = kits.load(kit)
     switch = check_gds(folder / "switch_sample.gds", module)["switch_sample"][0]
     capacitor = check_gds(folder / "chold.gds", module)["chold"][0]
+    clears = sum(m for *_device, m in hold_devices(builds, kit))
     count, problems = check_gds(folder / "hold.gds", module)["hold"]
-    print(f"  guard ring rule: {count} devices, by hand 4 x {switch} + {capacitor}")
+    print(f"  guard ring rule: {count} devices, by hand 4 x {switch} + {capacitor} + {clears}")
     assert problems == []
-    assert count == 4 * switch + capacitor
+    assert count == 4 * switch + capacitor + clears
 
 
 def test_klayout_lvs_matches(sg13g2_build, tmp_path):
@@ -122,14 +204,14 @@ def printed(log, name):
 
 @pytest.fixture(scope="module")
 def slow_runs(builds, tmp_path_factory):
-    """One run of switch_ron, cint_ratio and hold_track on the extracted cells of each kit at ss_hot, at 85 C and
-    at -40 C, the slow and cold crossing."""
+    """One run of switch_ron, cint_ratio, hold_track and hold_clear on the extracted cells of each kit at ss_hot,
+    at 85 C and at -40 C, the slow and cold crossing."""
     made = {}
 
     def run(kit):
         if kit not in made:
             out = tmp_path_factory.mktemp(f"hold-{kit}")
-            command = ["signoff", "sim", STUDIES[kit], "switch_ron", "cint_ratio", "hold_track", "--corner",
+            command = ["signoff", "sim", STUDIES[kit], "switch_ron", "cint_ratio", "hold_track", "hold_clear", "--corner",
                        "ss_hot", "--at", "temp=85,-40", "-D", f"build={builds(kit).parents[1]}", "--out",
                        str(out), "-j", "2"]
             print(f"running {' '.join(command)}")
@@ -263,3 +345,140 @@ def test_wiring_adds_the_same_to_both_capacitors(slow_runs, kit):
     for net in ("RS_TOP", "SS_TOP", "RS_BOT", "SS_BOT"):
         print(f"{kit} {net}: {hold[net] * 1e15:.2f} fF in hold, {chold[net] * 1e15:.2f} fF in chold")
     assert wiring_problems(hold, chold) == []
+
+
+# What the clear leaves of a held value and how far a held value moves once its count has ended
+CLEAR_LIMIT = 0.1  # mV left of a 1.05 V value 100 ns after the top-plate control rises
+MOVE_LIMIT = 0.1  # mV from 20 ns to 300 ns after the bottom-plate control falls
+HELD_LEAST = 1.0  # V held before each clear, at both ends of the output range
+GATE_LIMIT = 0.2  # V on the gate of a clear NMOS while its capacitor tracks or holds
+CLEAR_FIGURES = ("held_high_v", "held_low_v", "move_rs_mv", "move_ss_mv", "clear_rs_mv", "clear_ss_mv",
+                 "gate_rs_v", "gate_ss_v")
+CLEAR_DECK = ROOT / "benches" / "hold_clear.sp"
+
+
+class FigureMissing(ValueError):
+    pass
+
+
+def clear_figures(output):
+    """The figures of the hold_clear testbench as it printed them."""
+    found = dict(re.findall(rf"^({'|'.join(CLEAR_FIGURES)})\s*=\s*(\S+)$", output, re.M))
+    missing = [name for name in CLEAR_FIGURES if name not in found]
+    if missing:
+        raise FigureMissing(f"the deck printed no {', '.join(missing)}")
+    try:
+        figures = {name: float(value) for name, value in found.items()}
+    except ValueError:
+        raise FigureMissing(f"unread figure among {found}") from None
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise FigureMissing(f"figure that is not a number among {found}")
+    return figures
+
+
+def clear_problems(figures):
+    problems = []
+    if figures["held_high_v"] < HELD_LEAST or figures["held_low_v"] > -HELD_LEAST:
+        problems.append(f"held {figures['held_high_v']:.3f} V and {figures['held_low_v']:.3f} V, "
+                        f"not {HELD_LEAST:g} V either way")
+    for name in ("rs", "ss"):
+        if figures[f"clear_{name}_mv"] >= CLEAR_LIMIT:
+            problems.append(f"clear of {name} leaves {figures[f'clear_{name}_mv']:.4f} mV")
+        if figures[f"move_{name}_mv"] >= MOVE_LIMIT:
+            problems.append(f"held value of {name} moves {figures[f'move_{name}_mv']:.4f} mV")
+        if figures[f"gate_{name}_v"] >= GATE_LIMIT:
+            problems.append(f"clear of {name} reaches {figures[f'gate_{name}_v']:.3f} V while it must stay open")
+    return problems
+
+
+GOOD = {"held_high_v": 1.049, "held_low_v": -1.049, "move_rs_mv": 0.002, "move_ss_mv": 0.003,
+        "clear_rs_mv": 0.01, "clear_ss_mv": 0.02, "gate_rs_v": 0.017, "gate_ss_v": 0.016}
+
+
+def test_clear_check_just_inside_and_just_past_each_limit():
+    assert clear_problems(GOOD) == []
+    for name, inside, past in [("clear_rs_mv", 0.0999, 0.1), ("clear_ss_mv", 0.0999, 0.1),
+                               ("move_rs_mv", 0.0999, 0.1), ("move_ss_mv", 0.0999, 0.1),
+                               ("gate_rs_v", 0.1999, 0.2), ("gate_ss_v", 0.1999, 0.2),
+                               ("held_high_v", 1.0, 0.999), ("held_low_v", -1.0, -0.999)]:
+        print(f"{name} {past}: {clear_problems(GOOD | {name: past})}")
+        assert clear_problems(GOOD | {name: inside}) == []
+        assert len(clear_problems(GOOD | {name: past})) == 1
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "\n".join(f"{name} = 0" for name in CLEAR_FIGURES if name != "gate_ss_v"),
+    "\n".join(f"{name} = {'1,2' if name == 'clear_ss_mv' else 0}" for name in CLEAR_FIGURES),
+    "\n".join(f"{name} = {'nan' if name == 'move_rs_mv' else 0}" for name in CLEAR_FIGURES),
+])
+def test_missing_or_garbled_clear_figures_fail(output):
+    with pytest.raises(FigureMissing):
+        clear_figures(output)
+
+
+def clear_stand_in(values, gates):
+    """A hold cell whose held values follow values[capacitor] = (held high, high 280 ns later, left high,
+    held low, low 280 ns later, left low) at the deck's reading instants, and whose clear gates rise to
+    gates[capacitor] = (first, second, third) in the three windows where they must stay open."""
+    lines = [".subckt hold VDDA VSSA VCOM OUT RS_TOP RS_BOT SS_TOP SS_BOT PHI_TR PHI_SR PHI_TS PHI_SS"]
+    for name in ("RS", "SS"):
+        high, high_late, left_high, low, low_late, left_low = values[name]
+        points = [(0, high), (240, high), (520, high_late), (600, 0), (700, left_high), (800, low), (1040, low),
+                  (1320, low_late), (1400, 0), (1500, left_low), (1600, 0)]
+        first, second, third = gates[name]
+        gate = [(0, 0), (300, first), (400, 0), (601, 0), (602, 3.3), (699, 3.3), (700, 0), (1000, second),
+                (1100, 0), (1401, 0), (1402, 3.3), (1499, 3.3), (1500, 0), (1550, third), (1600, 0)]
+        lines += [f"V{name}T {name}_TOP VCOM 0",
+                  f"V{name}B {name}_BOT {name}_TOP pwl({' '.join(f'{time}n {value}' for time, value in points)})",
+                  f"V{name}G CLR_{name[0]} 0 pwl({' '.join(f'{time}n {value}' for time, value in gate)})"]
+    return lines + [".ends"]
+
+
+def run_clear_deck(tmp_path, values, gates):
+    title, *body = CLEAR_DECK.read_text().splitlines()
+    deck = tmp_path / "hold_clear.sp"
+    deck.write_text("\n".join([title, ".param vdd=3.3", *clear_stand_in(values, gates), *body]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    print("\n".join(line for line in output.splitlines() if "_mv" in line or "_v " in line))
+    return clear_figures(output)
+
+
+@pytest.mark.parametrize("order", ["high worse", "low worse"])
+def test_clear_deck_takes_the_worse_cycle_in_either_order(tmp_path, order):
+    worse, better = (0.3e-3, 0.2e-3), (0.05e-3, -0.04e-3)
+    moved, kept = 0.7e-3, 0.1e-3
+    if order == "high worse":
+        values = {"RS": (1.05, 1.05 + moved, worse[0], -1.05, -1.05 - kept, better[0]),
+                  "SS": (1.04, 1.04 - kept, better[1], -1.04, -1.04 + moved, -worse[1])}
+    else:
+        values = {"RS": (1.05, 1.05 + kept, better[0], -1.05, -1.05 - moved, -worse[0]),
+                  "SS": (1.04, 1.04 - moved, worse[1], -1.04, -1.04 + kept, better[1])}
+    figures = run_clear_deck(tmp_path, values, {"RS": (0.01, 0.02, 0.03), "SS": (0.01, 0.02, 0.03)})
+    assert figures["held_high_v"] == pytest.approx(1.05) and figures["held_low_v"] == pytest.approx(-1.05)
+    assert figures["clear_rs_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["clear_ss_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["move_rs_mv"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["move_ss_mv"] == pytest.approx(0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("window", [0, 1, 2])
+def test_clear_deck_takes_the_highest_gate_in_any_window(tmp_path, window):
+    kept = (1.05, 1.05, 0.0, -1.05, -1.05, 0.0)
+    highest = [0.05, 0.05, 0.05]
+    highest[window] = 0.3
+    lowest = [0.04, 0.04, 0.04]
+    lowest[window] = 0.01
+    figures = run_clear_deck(tmp_path, {"RS": kept, "SS": kept}, {"RS": tuple(highest), "SS": tuple(lowest)})
+    assert figures["gate_rs_v"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["gate_ss_v"] == pytest.approx(0.04, abs=1e-6)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("temperature", [85, -40])
+def test_clear_of_the_extracted_cell(slow_runs, kit, temperature):
+    folder = slow_runs(kit) / "spec" / "hold_clear" / f"ss_hot_temp_{temperature:.1f}"
+    figures = clear_figures((folder / "run.log").read_text())
+    print(f"{kit} ss_hot at {temperature} C: {figures}")
+    assert clear_problems(figures) == []
