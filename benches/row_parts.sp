@@ -21,16 +21,17 @@ VDT VDET 0 3.3
 
 * One row of controls, repeated, with the input unit, the hold capacitors and the bolometers of one
 * integrator. A row starts with PHI_RST high in the reset before the reference, which lasts a, and each
-* edge comes at least 20 ns after the one before.
+* edge comes at least 20 ns after the one before. Each bottom-plate control rises 100 ns after its top-plate
+* control, while the hold cell clears the capacitor.
 .subckt row VDDA VSSA VCOM VDET SUM OUT PHI_RST PHI_C1 PHI_MIL RS_TOP RS_BOT SS_TOP SS_BOT
 .param a={tref} tr={tint/split}
 .param b={a + tr + 40n} c={b + tsig} period={c + tint + 40n}
 VRST PHI_RST 0 pwl(0 {vdd} {a} {vdd} {a+tedge} 0 {b} 0 {b+tedge} {vdd} {c} {vdd} {c+tedge} 0 {period-tedge} 0 {period} {vdd}) r=0
 VMIL PHI_MIL 0 pwl(0 {vdd} {a} {vdd} {a+tedge} {mil*vdd} {b} {mil*vdd} {b+tedge} {vdd} {period} {vdd}) r=0
 VTR PHI_TR 0 pwl(0 0 20n 0 {20n+tedge} {vdd} {a+tr} {vdd} {a+tr+tedge} 0 {period} 0) r=0
-VSR PHI_SR 0 pwl(0 0 20n 0 {20n+tedge} {vdd} {a+tr+20n} {vdd} {a+tr+20n+tedge} 0 {period} 0) r=0
+VSR PHI_SR 0 pwl(0 0 120n 0 {120n+tedge} {vdd} {a+tr+20n} {vdd} {a+tr+20n+tedge} 0 {period} 0) r=0
 VTS PHI_TS 0 pwl(0 0 {b+20n} 0 {b+20n+tedge} {vdd} {c+tint} {vdd} {c+tint+tedge} 0 {period} 0) r=0
-VSS PHI_SS 0 pwl(0 0 {b+20n} 0 {b+20n+tedge} {vdd} {c+tint+20n} {vdd} {c+tint+20n+tedge} 0 {period} 0) r=0
+VSS PHI_SS 0 pwl(0 0 {b+120n} 0 {b+120n+tedge} {vdd} {c+tint+20n} {vdd} {c+tint+20n+tedge} 0 {period} 0) r=0
 VSIG PHI_SIG 0 pwl(0 {vdd} 40n {vdd} {40n+tedge} 0 {b+80n} 0 {b+80n+tedge} {vdd} {period} {vdd}) r=0
 VREF PHI_REF 0 pwl(0 0 80n 0 {80n+tedge} {vdd} {b+40n} {vdd} {b+40n+tedge} 0 {period} 0) r=0
 VC1 PHI_C1 0 pwl(0 {vdd} 120n {vdd} {120n+tedge} 0 {b+120n} 0 {b+120n+tedge} {vdd} {period} {vdd}) r=0
