@@ -112,8 +112,14 @@ compose sig       values 0 1 1  1 0 1  0 1
 foreach phase reset_ref ref reset_sig sig
   * set the controls of the phase
   let k = 0
+  * Move one control at a time and solve the operating point after each, so each solution starts from one
+  * close to it. Flipping every control at once sends the logic of the input unit and the hold cell across
+  * its thresholds together, and the operating point then needs gmin and source stepping that run for
+  * tens of minutes.
   foreach control erst ec1 emil esig eref ebc ers ess
     alter $control gain = const.{$phase}[k]
+    op
+    destroy $curplot
     let k = k + 1
   end
   * inject a voltage

@@ -25,6 +25,9 @@ CB SB 0 1
 .nodeset v(xb.xamp_x)=2.7 v(xb.xamp_d1)=2.7 v(xb.xamp_tail)=0.7 v(xb.xm)=2.7 v(xb.x1)=2.7
 .control
 set num_threads=1
+* Solve the operating point on its own first. On the extracted SG13G2 cells the AC sweep's own solution
+* lands on a wrong state after its gmin and source stepping fail, and starting from this one it does not.
+op
 ac lin 1 100k 100k
 * the ratio of the gains less one is CM1/CM2, which the hand model's N k - 1 is held against
 let ratio = mag(v(OB))/mag(v(OA)) - 1

@@ -46,7 +46,7 @@ def _unit_length(kit, w, capacitance):
 # each change to the amplifier (the nulling resistor, and the SKY130 resize for offset).
 STRAY_FF = {
     "sky130A": {2: 117.8, 4: 323.6, 8: 716.3},
-    "ihp-sg13g2": {2: 164.4, 4: 392.2, 8: 785.3},
+    "ihp-sg13g2": {2: 166.6, 4: 408.9, 8: 806.2},
 }
 
 
