@@ -8,7 +8,7 @@ import yaml
 
 from conftest import KITS, ROOT, SPEC
 from roic import kits
-from roic.cells.input_unit import GENERATORS, PORTS
+from roic.cells.input_unit import FANOUT, GENERATORS, PORTS
 from roic.rules import arrays, guard_ring
 from test_integrator import instances, subcircuits
 
@@ -144,7 +144,11 @@ def test_delay_inverters_are_the_long_devices(builds, kit):
         slow = re.sub(r"_(S|CDS|BC)$", "", drain) in ("LATE", "LATE_B")
         expected = (delay[f"{kind}_w"], delay[f"{kind}_l"])
         assert ((w, l) == expected) == slow, f"{name} drives {drain} with {w} x {l} um"
-        assert m == 2
+
+        # the NOR gates of PHI_BC drive two switches of each kind, so their devices are twice as wide
+        suffix = name.rsplit("_", 1)[1]
+        nor = name[2:].startswith(("JOIN", "PARK"))
+        assert m == (2 * FANOUT[suffix] if nor else 2), f"{name} has {m} fingers"
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -154,7 +158,7 @@ def test_cell_is_built_and_ringed(builds, kit):
     results = guard_ring.check_gds(gds, kits.load(kit))
     count, problems = results["input_unit"]
     print(f"{kit} input_unit: {count} devices, {len(problems)} outside their rings")
-    assert not problems and count == 816
+    assert not problems and count == 832
     report = (folder / "report.txt").read_text()
     assert re.search(r"^\s*input_unit: .* [\d.]+ x [\d.]+ um$", report, re.M)
 

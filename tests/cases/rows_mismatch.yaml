@@ -45,4 +45,4 @@ switches:
 input_unit:
   sky130A:
     logic: {nmos_w: 1.0, pmos_w: 1.0, l: 0.5}
-    delay: {nmos_w: 1.0, nmos_l: 7.0, pmos_w: 1.0, pmos_l: 4.2}
+    delay: {nmos_w: 1.0, nmos_l: 9.0, pmos_w: 1.0, pmos_l: 4.0}

@@ -106,4 +106,4 @@ switches:
 input_unit:
   ihp-sg13g2:
     logic: {nmos_w: 1.0, pmos_w: 1.0, l: 0.55}
-    delay: {nmos_w: 1.0, nmos_l: 7.0, pmos_w: 1.0, pmos_l: 3.5}
+    delay: {nmos_w: 1.0, nmos_l: 7.8, pmos_w: 1.0, pmos_l: 3.6}

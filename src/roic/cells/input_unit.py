@@ -10,8 +10,9 @@ PORTS = ["VDDA", "VSSA", "VCOM", "SUM", "LINE_S", "LINE_CDS", "LINE_B", "LINE_C"
 PAIR_PORTS = ["A1", "A2", "B", "PHI1", "PHI2", "VDDA", "VSSA"]
 PAIR_TRUNKS = ["VSSA", "VDDA", "PHI1_B", "PHI1", "A1", "B", "A2", "PHI2", "PHI2_B"]
 
-# gap generators: net suffix and the control each follows
+# gap generators: net suffix, the control each follows, and the gates of each kind it drives
 GENERATORS = (("S", "PHI_SIG"), ("CDS", "PHI_REF"), ("BC", "PHI_BC"))
+FANOUT = {"S": 1, "CDS": 1, "BC": 2}
 OUTPUTS = [f"{kind}_{suffix}" for suffix, _phi in GENERATORS for kind in ("JOIN", "PARK")]
 CONTROLS = [phi for _suffix, phi in GENERATORS]
 
@@ -113,11 +114,12 @@ def switch_pair(kit, name, size):
     return cell
 
 
-def gap_devices(size, suffix, phi):
+def gap_devices(size, suffix, phi, fanout=1):
     """Devices of one gap generator, and the rows and row sources of each of its four arrays.
 
     The control is delayed through two slow inverters and a fast one, so each edge passes one slow NMOS
-    and one slow PMOS stage. JOIN is the control and its delayed copy, PARK is neither, each from a NOR gate."""
+    and one slow PMOS stage. JOIN is the control and its delayed copy, PARK is neither, each from a NOR gate
+    whose devices have one unit for each gate of a kind that the generator drives."""
     logic, delay = size["logic"], size["delay"]
     widths = {("nmos", "logic"): (logic["nmos_w"], logic["l"]), ("pmos", "logic"): (logic["pmos_w"], logic["l"]),
               ("nmos", "delay"): (delay["nmos_w"], delay["nmos_l"]), ("pmos", "delay"): (delay["pmos_w"], delay["pmos_l"])}
@@ -148,17 +150,21 @@ def gap_devices(size, suffix, phi):
     for function, kind, array, (drain, gate, source) in table:
         name = f"{SIDES[kind]['prefix']}{function}_{suffix}"
         w, l = widths[kind, array]
-        devices.append(Device(name, kind, (drain, gate, source, SIDES[kind]["rail"]), w, l, m=2))
+        units = fanout if function.startswith(("JOIN", "PARK")) else 1
+        devices.append(Device(name, kind, (drain, gate, source, SIDES[kind]["rail"]), w, l, m=2 * units))
         named[kind, function] = name
 
-    # one unit a device: the NMOS logic in one row, the PMOS logic in rows by source, a delay device a row
+    # the NMOS logic in one row, the PMOS logic in rows by source, a delay device a row
+    nor = ("JOINA", "JOINB", "PARKA", "PARKB")
     rows = {
-        ("nmos", "logic"): ([[named["nmos", function] for function in ("INV", "LATER", "JOINA", "JOINB", "PARKA",
-                                                                       "PARKB")]], ["VSSA"]),
+        ("nmos", "logic"): ([[named["nmos", "INV"], named["nmos", "LATER"]] +
+                             [named["nmos", function] for function in nor for _unit in range(fanout)]], ["VSSA"]),
         ("nmos", "delay"): ([[named["nmos", "LATE"]], [named["nmos", "LATEB"]]], ["VSSA", "VSSA"]),
         ("pmos", "delay"): ([[named["pmos", "LATE"]], [named["pmos", "LATEB"]]], ["VDDA", "VDDA"]),
-        ("pmos", "logic"): ([[named["pmos", "INV"], named["pmos", "LATER"]], [named["pmos", "JOINA"], named["pmos", "JOINB"]],
-                             [named["pmos", "PARKA"], named["pmos", "PARKB"]]], ["VDDA", join_mid, park_mid]),
+        ("pmos", "logic"): ([[named["pmos", "INV"], named["pmos", "LATER"]]] +
+                            [[named["pmos", "JOINA"], named["pmos", "JOINB"]]] * fanout +
+                            [[named["pmos", "PARKA"], named["pmos", "PARKB"]]] * fanout,
+                            ["VDDA"] + [join_mid] * fanout + [park_mid] * fanout),
     }
     return devices, widths, rows
 
@@ -169,7 +175,7 @@ def gap_logic(kit, name, size):
     (block, its ports in riser order) for each generator."""
     devices, blocks = [], []
     for suffix, phi in GENERATORS:
-        made, widths, rows = gap_devices(size, suffix, phi)
+        made, widths, rows = gap_devices(size, suffix, phi, FANOUT[suffix])
         devices += made
         found = {device.name: device for device in made}
         children = []
