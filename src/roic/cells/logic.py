@@ -7,15 +7,17 @@ from ..layout.route import side_by_side
 from .switch import SIDES
 
 
-def gate_devices(table, widths, suffix):
-    """Devices of a gate table, one two-finger unit each, and their names by (kind, function).
+def gate_devices(table, widths, suffix, units=None):
+    """Devices of a gate table, one two-finger unit each unless units gives a function more, and their names by
+    (kind, function).
 
     table lists (function, kind, array, (drain, gate, source)) and widths maps (kind, array) to (w, l)."""
     devices, named = [], {}
     for function, kind, array, (drain, gate, source) in table:
         name = f"{SIDES[kind]['prefix']}{function}_{suffix}"
         w, l = widths[kind, array]
-        devices.append(Device(name, kind, (drain, gate, source, SIDES[kind]["rail"]), w, l, m=2))
+        count = (units or {}).get(function, 1)
+        devices.append(Device(name, kind, (drain, gate, source, SIDES[kind]["rail"]), w, l, m=2 * count))
         named[kind, function] = name
     return devices, named
 
