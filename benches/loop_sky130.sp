@@ -12,9 +12,12 @@ VCM VCOM 0 1.65
 ERST PHI_RST 0 VDDA 0 1
 EC1 PHI_C1 0 VDDA 0 0
 EMIL PHI_MIL 0 VDDA 0 1
-ESIG PHI_SIG 0 VDDA 0 0
-EREF PHI_REF 0 VDDA 0 1
-EBC PHI_BC 0 VDDA 0 1
+EJS JOIN_S 0 VDDA 0 0
+EJCDS JOIN_CDS 0 VDDA 0 1
+EJBC JOIN_BC 0 VDDA 0 1
+EPS PARK_S 0 VDDA 0 1
+EPCDS PARK_CDS 0 VDDA 0 0
+EPBC PARK_BC 0 VDDA 0 0
 ERS SAMPLE_RS 0 VDDA 0 1
 ESS SAMPLE_SS 0 VDDA 0 0
 
@@ -27,12 +30,20 @@ IINJ 0 FB dc 0 ac 0
 LDC FB SUM 1T
 .ends
 
-* The input unit with its four bolometer lines, each joined to the summing node or parked on VCOM. The
-* far end of every bolometer sits on VCOM, so no DC current flows through the DC path and the operating
-* point is that at the start of an integration. VDET, CAL_OUT and ground are AC grounds like VCOM, so the
-* small-signal load is the same.
-.subckt lines SUM VCOM VDDA VSSA PHI_SIG PHI_REF PHI_BC
-XIN VDDA VSSA VCOM SUM LS LCDS LB LC PHI_SIG PHI_REF PHI_BC input_unit
+* The lines on the input unit's own switch cells, driven straight from the controls: switch_pair joins
+* LINE_S and LINE_CDS to the summing node, and switch_line cells join LINE_B and LINE_C and park every line
+* on VCOM. The input unit's gap logic and wiring are left out, because with them each operating point of
+* this deck takes minutes of gmin and source stepping. The far end of every bolometer sits on VCOM, so no
+* DC current flows through the DC path and the operating point is that at the start of an integration.
+* VDET, CAL_OUT and ground are AC grounds like VCOM, so the small-signal load is the same.
+.subckt lines SUM VCOM VDDA VSSA JOIN_S JOIN_CDS JOIN_BC PARK_S PARK_CDS PARK_BC
+XPAIR LS LCDS SUM JOIN_S JOIN_CDS VDDA VSSA switch_pair
+XJB LB SUM JOIN_BC VDDA VSSA switch_line
+XJC LC SUM JOIN_BC VDDA VSSA switch_line
+XPS LS VCOM PARK_S VDDA VSSA switch_line
+XPCDS LCDS VCOM PARK_CDS VDDA VSSA switch_line
+XPB LB VCOM PARK_BC VDDA VSSA switch_line
+XPC LC VCOM PARK_BC VDDA VSSA switch_line
 RB LB VCOM 150k
 RC LC VCOM 150k
 RS LS VCOM 150k
@@ -46,25 +57,25 @@ CLCDS LCDS VSSA 2p
 IB1 VDDA ib1 1u
 X1 VDDA VSSA VCOM ib1 sum1 out1 fb1 PHI_RST integrator_n1
 XP1 out1 fb1 sum1 probe
-XL1 sum1 VCOM VDDA VSSA PHI_SIG PHI_REF PHI_BC lines
+XL1 sum1 VCOM VDDA VSSA JOIN_S JOIN_CDS JOIN_BC PARK_S PARK_CDS PARK_BC lines
 XH1 VDDA VSSA VCOM out1 rst1 rsb1 sst1 ssb1 SAMPLE_RS SAMPLE_RS SAMPLE_SS SAMPLE_SS hold
 
 IB2 VDDA ib2 1u
 X2 VDDA VSSA VCOM ib2 sum2 out2 fb2 PHI_RST PHI_C1 PHI_MIL integrator_n2
 XP2 out2 fb2 sum2 probe
-XL2 sum2 VCOM VDDA VSSA PHI_SIG PHI_REF PHI_BC lines
+XL2 sum2 VCOM VDDA VSSA JOIN_S JOIN_CDS JOIN_BC PARK_S PARK_CDS PARK_BC lines
 XH2 VDDA VSSA VCOM out2 rst2 rsb2 sst2 ssb2 SAMPLE_RS SAMPLE_RS SAMPLE_SS SAMPLE_SS hold
 
 IB4 VDDA ib4 1u
 X4 VDDA VSSA VCOM ib4 sum4 out4 fb4 PHI_RST PHI_C1 PHI_MIL integrator_n4
 XP4 out4 fb4 sum4 probe
-XL4 sum4 VCOM VDDA VSSA PHI_SIG PHI_REF PHI_BC lines
+XL4 sum4 VCOM VDDA VSSA JOIN_S JOIN_CDS JOIN_BC PARK_S PARK_CDS PARK_BC lines
 XH4 VDDA VSSA VCOM out4 rst4 rsb4 sst4 ssb4 SAMPLE_RS SAMPLE_RS SAMPLE_SS SAMPLE_SS hold
 
 IB8 VDDA ib8 1u
 X8 VDDA VSSA VCOM ib8 sum8 out8 fb8 PHI_RST PHI_C1 PHI_MIL integrator_n8
 XP8 out8 fb8 sum8 probe
-XL8 sum8 VCOM VDDA VSSA PHI_SIG PHI_REF PHI_BC lines
+XL8 sum8 VCOM VDDA VSSA JOIN_S JOIN_CDS JOIN_BC PARK_S PARK_CDS PARK_BC lines
 XH8 VDDA VSSA VCOM out8 rst8 rsb8 sst8 ssb8 SAMPLE_RS SAMPLE_RS SAMPLE_SS SAMPLE_SS hold
 
 * start every loop at VCOM
@@ -73,25 +84,19 @@ XH8 VDDA VSSA VCOM out8 rst8 rsb8 sst8 ssb8 SAMPLE_RS SAMPLE_RS SAMPLE_SS SAMPLE
 
 .control
 set num_threads=1
-* Controls of each phase, high (1) or low (0): PHI_RST PHI_C1 PHI_MIL, PHI_SIG PHI_REF PHI_BC,
-* SAMPLE_RS _SS. Each reset has the whole Miller capacitor from its first edge, the lines and C1 of the
+* Controls of each phase, high (1) or low (0): PHI_RST PHI_C1 PHI_MIL, JOIN_S _CDS _BC,
+* PARK_S _CDS _BC, SAMPLE_RS _SS. Each reset has the whole Miller capacitor from its first edge, the lines and C1 of the
 * count that follows, and the hold capacitor of that count already joined.
 setplot const
-compose reset_ref values 1 0 1  0 1 1  1 0
-compose ref       values 0 0 0  0 1 1  1 0
-compose reset_sig values 1 1 1  1 0 1  0 1
-compose sig       values 0 1 1  1 0 1  0 1
+compose reset_ref values 1 0 1  0 1 1  1 0 0  1 0
+compose ref       values 0 0 0  0 1 1  1 0 0  1 0
+compose reset_sig values 1 1 1  1 0 1  0 1 0  0 1
+compose sig       values 0 1 1  1 0 1  0 1 0  0 1
 foreach phase reset_ref ref reset_sig sig
   * set the controls of the phase
   let k = 0
-  * Move one control at a time and solve the operating point after each, so each solution starts from one
-  * close to it. Flipping every control at once sends the logic of the input unit and the hold cell across
-  * its thresholds together, and the operating point then needs gmin and source stepping that run for
-  * tens of minutes.
-  foreach control erst ec1 emil esig eref ebc ers ess
+  foreach control erst ec1 emil ejs ejcds ejbc eps epcds epbc ers ess
     alter $control gain = const.{$phase}[k]
-    op
-    destroy $curplot
     let k = k + 1
   end
   * inject a voltage

@@ -1,5 +1,6 @@
 * Row bench parts, included by row.sp and row_n8.sp with split set to the N of their integrator
-* Every row runs the edge order of the Timing section. The rows carry R_S = R_CDS of 150k, 140k, 150k,
+* Every row runs the edges of the Timing section, with each hold capacitor joining the output 100 ns after
+* its top-plate switch closes, once the hold cell has cleared it. The rows carry R_S = R_CDS of 150k, 140k, 150k,
 * 160k and 150k, so the first gives the zero-current V_SIG - V_REF, the second and fourth end near the top
 * and the bottom of the output range, and the third and fifth show what each of them leaves behind.
 .options klu rshunt=1e12
@@ -34,7 +35,7 @@ VTS PHI_TS 0 pwl(0 0 {b+20n} 0 {b+20n+tedge} {vdd} {c+tint} {vdd} {c+tint+tedge}
 VSS PHI_SS 0 pwl(0 0 {b+120n} 0 {b+120n+tedge} {vdd} {c+tint+20n} {vdd} {c+tint+20n+tedge} 0 {period} 0) r=0
 VSIG PHI_SIG 0 pwl(0 {vdd} 40n {vdd} {40n+tedge} 0 {b+80n} 0 {b+80n+tedge} {vdd} {period} {vdd}) r=0
 VREF PHI_REF 0 pwl(0 0 80n 0 {80n+tedge} {vdd} {b+40n} {vdd} {b+40n+tedge} 0 {period} 0) r=0
-VC1 PHI_C1 0 pwl(0 {vdd} 120n {vdd} {120n+tedge} 0 {b+120n} 0 {b+120n+tedge} {vdd} {period} {vdd}) r=0
+VC1 PHI_C1 0 pwl(0 {vdd} 140n {vdd} {140n+tedge} 0 {b+140n} 0 {b+140n+tedge} {vdd} {period} {vdd}) r=0
 VBC PHI_BC 0 {vdd}
 XIN VDDA VSSA VCOM SUM LS LCDS LB LC PHI_SIG PHI_REF PHI_BC input_unit
 XHOLD VDDA VSSA VCOM OUT RS_TOP RS_BOT SS_TOP SS_BOT PHI_TR PHI_SR PHI_TS PHI_SS hold

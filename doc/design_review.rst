@@ -1,7 +1,7 @@
 Design review
 =============
 
-The column plan was reviewed before design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. A second review of the plan added cases S1 to S3, and a review of the revised plan added cases T1 to T5. The plan was changed for every finding, and no limit of the specification was eased.
+The column plan was reviewed before design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. A second review of the plan added cases S1 to S3, a review of the revised plan added cases T1 to T5, and a review of the hold-capacitor timing added cases U1 to U5. The plan was changed for every finding, and no limit of the specification was eased.
 
 The last column names the test or run that covers each finding. Where that test does not exist yet, the finding's part stands in ``signoff/pending`` under the row named here, and the fix is carried in that part's description until it is built.
 
@@ -18,7 +18,7 @@ The last column names the test or run that covers each finding. Where that test 
      - R_B stayed on the summing node between integrations, so C2 kept ramping through the sample phases and the amplifier sank 11 uA in reset. Idle lines sagged to 0 V and dumped 3.3 pC onto the summing node when they reconnected.
      - high
      - Every line is steered between the summing node and VCOM and sits on the summing node only from the reset before its integration to the end of it. Idle lines are parked on VCOM.
-     - Not built yet. Two-row bench at N = 1 and N = 8, ss_hot and ff_cold, under ``roic-*:cell:input_unit`` and ``roic-*:cell:column``.
+     - ``input_unit`` steers every line between SUM and VCOM, and the ``row`` testbench runs the lines through five rows with the hold capacitors. The two-row testbench of the column at N = 1 and N = 8, ss_hot and ff_cold, is not built yet, under ``roic-*:cell:column``.
    * - R2
      - The 20 uS of bolometer load on the summing node makes each integration lose G/(C_F w_u) of its current. The reference ramp is N times steeper, so a fixed 4 MHz amplifier gave a gain ratio of 0.82 at N = 2.
      - high
@@ -108,4 +108,29 @@ The last column names the test or run that covers each finding. Where that test 
      - A make-before-break input unit put VCOM on the summing node through two closed switches at the end of each integration, and the float of LINE_B and LINE_C in the gap was understated.
      - low
      - The input unit is break-before-make with a local non-overlap gap of at least 5 ns, and the float is described as it is.
-     - Not built yet, under ``roic-*:cell:input_unit``.
+     - ``input_unit`` makes the gap from each control itself. The project rows ``input_gap`` (at least 5 ns) and ``input_gap_longest`` (at most 30 ns) hold it after extraction at every corner, 7.5 ns to 23.7 ns on SKY130 and 6.6 ns to 23.2 ns on SG13G2 in ``signoff run signoff/column_KIT.toml`` at commit 162778b. The two-row testbench at N = 8 is not built yet, under ``roic-*:cell:column``.
+   * - U1
+     - The hold capacitor joined the output late in the reset with its last value on it, up to 1.05 V from VCOM, and the output also came back from the previous held value, while every testbench ran one row from rest. An unsettled summing node at the start of a count moves V_REF - V_SIG by about 0.4 times the error at N = 2, and C_RS always brings the previous row's V_REF.
+     - high
+     - The hold capacitor joins at the start of the reset. A reset leaves no trace of the row before it, which a two-row testbench holds.
+     - The ``row`` testbench runs five rows in a chain and holds the change of the zero-current V_SIG - V_REF after a row that ends near 2.7 V against one that ends near 0.6 V under 1 mV at N = 2 (``row_memory``, and ``row_memory_n8`` as a stretch row). The hold cell clears each capacitor to VCOM before it joins. The row is not met yet and stands in ``signoff/pending`` with its figures (see Memory in the row document).
+   * - U2
+     - The plan's own runs gave about 2 percent gain mismatch at N = 2 (extracted, tt), about 2.3 mV of residual sigma against the 2 mV row, and the plan treated it as an offset.
+     - high
+     - The residual budget names the gain mismatch, and its source is found before the row is built further, with PHI_MIL held high, an ideal sample and a longer reset before the signal.
+     - The three runs are in the row document. The Miller trim is now set for the whole summing-node capacitance C_S, 5.3 pF on SKY130 and 5.6 pF on SG13G2 (``sum_node`` testbench), not the 2 pF line alone. ``row_gain_match`` holds the change of V_SIG - V_REF at the range ends within 3.5 mV at N = 2 and is not met yet. It stands in ``signoff/pending`` with its figures.
+   * - U3
+     - PHI_MIL rose 20 ns after PHI_RST, so each reset before the signal started as a follower with only the C2 Miller sections, with 32 to 37 deg of two-pole margin at N = 8.
+     - medium
+     - PHI_MIL rises on the edge that starts the reset.
+     - The ``loop`` testbench runs both resets and both counts with PHI_MIL high from the first edge of each reset, the lines of the count that follows and its hold capacitor joined, and loop_pm holds every margin at 60 deg or more after extraction at tt, ss_hot and ff_cold on both kits (see the integrator loop margins document).
+   * - U4
+     - The hand-model test against plain equation (2) within 25 percent fails on a correct column, because the built amplifier keeps 0.51 to 0.58 of equation (2).
+     - medium
+     - That case stays in as a listed miss with its reason, and a third test holds the swing between 0.4 and 0.8 of plain equation (2).
+     - ``tests/test_row.py`` holds the swings of the row testbench at 140 kOhm and 160 kOhm between 0.4 and 0.8 of plain equation (2) on the schematic of both kits. The swing tests of the hand model on the row testbench with the zero-current values taken off are not written yet, under ``roic:check:hand_model``.
+   * - U5
+     - The CI budget assumed 20 s for a column run, while the nearest measured extracted run took 48 s, so the column alone would take about 63 min on 8 cores.
+     - medium
+     - CI runs on the project's 8-core machine, and the column's runs must average under 30 s, measured on a stand-in row before the column testbenches are written.
+     - The cost of one extracted row run on each kit and the stage times are in ``doc/ci_times.rst``. The switches now have no end dummies or dummy rows, which took about 40 percent of the devices out of the row and loop testbenches.

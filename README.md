@@ -35,7 +35,7 @@ Everything is written under `build/KIT/nN/` and is never committed.
 | GDS of each cell | `gds/CELL.gds` |
 | build report, naming what was drawn outside laygo2's grids | `report.txt` |
 
-The cells built so far, on both kits, are listed below. Every build writes all of them, and only `amp` changes with N, because its Miller capacitor is split in the C1:C2 ratio. `src/roic/model.py` is the hand model of equations (1), (2) and (8) that the integrator is checked against.
+The cells built so far, on both kits, are listed below. Every build writes all of them, and only `amp` changes with N, because its Miller capacitor is split in the C1:C2 ratio. `src/roic/model.py` is the hand model of equations (1), (2) and (8) that the integrator is checked against. `doc/row.rst` describes a row of the column (the integrator with its input unit, hold cell and bolometers) and the `row` testbench that holds its charge balance, gain balance and memory.
 
 | Cell | Contents | Document |
 |---|---|---|
@@ -43,10 +43,11 @@ The cells built so far, on both kits, are listed below. Every build writes all o
 | `amp` | two-stage Miller amplifier, Miller capacitor in sections CM1 and CM2 behind a PMOS nulling resistor (`miller_resistor`) | `doc/amp.rst` |
 | `cint_n1`, `cint_n2`, `cint_n4`, `cint_n8` | 16 MIM units of 187.5 fF split into C1 and C2 at each N | `doc/primitives.rst` |
 | `chold` | C_RS and C_SS, 8 MIM units of 250 fF each, interleaved | `doc/primitives.rst` |
-| `switch_line`, `switch_reset`, `switch_sample` | transmission gates with half-size dummies and their own inverter | `doc/primitives.rst` |
+| `switch_line`, `switch_reset`, `switch_sample` | transmission gates with half-size dummies and their own inverter, no end dummies or dummy rows | `doc/primitives.rst` |
 | `poly_resistor` | 16-unit poly string of the calibration DAC with dummy ends | `doc/primitives.rst` |
-| `integrator_n1`, `integrator_n2`, `integrator_n4`, `integrator_n8` | `amp_nN` with its Miller capacitor split and trimmed, `cint_nN`, reset, C1, park (`switch_park`) and Miller-section switches; loop margins in every phase | `doc/integrator.rst`, `doc/integrator_loop.rst` |
-| `hold` | `chold` with a top-plate switch to VCOM and a bottom-plate switch to OUT for each capacitor, all `switch_sample` | `doc/hold.rst` |
+| `integrator_n1`, `integrator_n2`, `integrator_n4`, `integrator_n8` | `amp_nN` with its Miller capacitor split and trimmed for the summing-node capacitance, `cint_nN`, reset, C1, park (`switch_park`) and Miller-section (`switch_miller`) switches, and the PMOS `comp_nN` that cancels the Miller switch's charge; loop margins in both resets and both counts | `doc/integrator.rst`, `doc/integrator_loop.rst` |
+| `hold` | `chold` with a top-plate switch to VCOM and a bottom-plate switch to OUT for each capacitor, all `switch_sample`, and a clear of each bottom plate to VCOM before it joins the output | `doc/hold.rst` |
+| `input_unit`, `switch_pair` | break-before-make steering of the four lines between SUM and VCOM with the cell's own gap, the two joins to SUM as one common-centroid pair | `doc/input_unit.rst` |
 
 ## Source folders
 
