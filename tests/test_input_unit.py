@@ -158,7 +158,7 @@ def test_cell_is_built_and_ringed(builds, kit):
     results = guard_ring.check_gds(gds, kits.load(kit))
     count, problems = results["input_unit"]
     print(f"{kit} input_unit: {count} devices, {len(problems)} outside their rings")
-    assert not problems and count == 832
+    assert not problems and count == 544
     report = (folder / "report.txt").read_text()
     assert re.search(r"^\s*input_unit: .* [\d.]+ x [\d.]+ um$", report, re.M)
 

@@ -45,7 +45,7 @@ def _unit_length(kit, w, capacitance):
 # floating X1. Measured with the miller_split study bench on the extracted cells, and measured again after
 # each change to the amplifier (the nulling resistor, and the SKY130 resize for offset).
 STRAY_FF = {
-    "sky130A": {2: 117.8, 4: 323.6, 8: 716.3},
+    "sky130A": {2: 117.8, 4: 323.6, 8: 758.7},
     "ihp-sg13g2": {2: 166.6, 4: 408.9, 8: 806.2},
 }
 
