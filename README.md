@@ -46,6 +46,8 @@ The cells built so far, on both kits, are listed below. Every build writes all o
 | `switch_line`, `switch_reset`, `switch_sample` | transmission gates with half-size dummies and their own inverter | `doc/primitives.rst` |
 | `poly_resistor` | 16-unit poly string of the calibration DAC with dummy ends | `doc/primitives.rst` |
 | `integrator_n1`, `integrator_n2`, `integrator_n4`, `integrator_n8` | `amp_nN` with its Miller capacitor split and trimmed, `cint_nN`, reset, C1, park (`switch_park`) and Miller-section switches; loop margins in every phase | `doc/integrator.rst`, `doc/integrator_loop.rst` |
+| `switch_pair` | the two line switches onto the summing node, LINE_S and LINE_CDS, in one common-centroid array of each device type | `doc/input_unit.rst` |
+| `input_unit` | `switch_pair` and six `switch_line` cells that steer the four lines between SUM and VCOM, break-before-make, with the gap made from each control | `doc/input_unit.rst` |
 
 ## Source folders
 
