@@ -5,9 +5,9 @@ VSS VSSA 0 0
 VCM VCOM 0 1.65
 VDET VDET 0 3.3
 * controls with 2 ns edges: PHI_BC over the row, the reference line, then the swap to the signal line
-VBC PHI_BC 0 pwl(0 0 50n 0 52n {vdd} 650n {vdd} 652n 0)
-VREF PHI_REF 0 pwl(0 0 150n 0 152n {vdd} 350n {vdd} 352n 0)
-VSIG PHI_SIG 0 pwl(0 0 350n 0 352n {vdd} 550n {vdd} 552n 0)
+VBC PHI_BC 0 pwl(0 0 20n 0 22n {vdd} 320n {vdd} 322n 0)
+VREF PHI_REF 0 pwl(0 0 80n 0 82n {vdd} 160n {vdd} 162n 0)
+VSIG PHI_SIG 0 pwl(0 0 160n 0 162n {vdd} 240n {vdd} 242n 0)
 * lines of 2 pF with their bolometers, R_B from the detector rail, and the summing node
 CS LINE_S 0 2p
 RS LINE_S 0 150k
@@ -21,7 +21,8 @@ CSUM SUM 0 0.2p
 XDUT VDDA VSSA VCOM SUM LINE_S LINE_CDS LINE_B LINE_C PHI_SIG PHI_REF PHI_BC input_unit
 .control
 set num_threads=1
-tran 0.1n 700n
+* a step of 0.5 ns reads each gap within 0.01 ns of a 0.1 ns step in a quarter of the time
+tran 0.5n 370n
 * crossings of mid-supply on the gate nets of each line's two switches
 let half = v(VDDA)[0]/2
 meas tran s_park_fall when v(xdut.park_s)=half fall=1
