@@ -21,7 +21,7 @@ CSUM SUM 0 0.2p
 XDUT VDDA VSSA VCOM SUM LINE_S LINE_CDS LINE_B LINE_C PHI_SIG PHI_REF PHI_BC input_unit
 .control
 set num_threads=1
-* a step of 0.5 ns reads each gap within 0.01 ns of a 0.1 ns step in a quarter of the time
+* a step of 0.5 ns reads each gap within 0.06 ns of a 0.1 ns step in under a third of the time
 tran 0.5n 370n
 * crossings of mid-supply on the gate nets of each line's two switches
 let half = v(VDDA)[0]/2

@@ -32,7 +32,7 @@ Every transmission gate has the ``switch_line`` size of ``switches`` in ``specs/
      - ``switch_line``, gate PARK_BC
      - PHI_BC
 
-Three gap generators, one for each control, drive the gates. LINE_B and LINE_C share the generator of PHI_BC, because both follow it. A generator delays its control PHI through four inverters: a fast one (PHI_B), two slow ones (LATE and LATE_B) and a fast one again (LATER). Two NOR gates then give JOIN = NOR(PHI_B, LATE_B), which is PHI and its delayed copy, and PARK = NOR(PHI, LATER), which is neither. When PHI rises, PARK falls at once and JOIN rises only after the delay. When PHI falls, JOIN falls at once and PARK rises after the delay. Each edge passes one slow NMOS stage and one slow PMOS stage, so the gaps of the two edges stay close to each other, and the slow NMOS is made longer than the slow PMOS to balance them. The PHI_BC generator drives two gates of each kind, so each device of its NOR gates has two units, and its gap stays within 14 percent of the others. Both outputs rise through the two series PMOS of a NOR and fall through one NMOS, so a gate opens faster than the other closes, which adds to the gap.
+Three gap generators, one for each control, drive the gates. LINE_B and LINE_C share the generator of PHI_BC, because both follow it. A generator delays its control PHI through four inverters: a fast one (PHI_B), two slow ones (LATE and LATE_B) and a fast one again (LATER). Two NOR gates then give JOIN = NOR(PHI_B, LATE_B), which is PHI and its delayed copy, and PARK = NOR(PHI, LATER), which is neither. When PHI rises, PARK falls at once and JOIN rises only after the delay. When PHI falls, JOIN falls at once and PARK rises after the delay. Each edge passes one slow NMOS stage and one slow PMOS stage, so the gaps of the two edges stay close to each other, and the slow NMOS is made longer than the slow PMOS to balance them. The PHI_BC generator drives two gates of each kind, so each device of its NOR gates has two units, and its gap stays within 13 percent of the others. Both outputs rise through the two series PMOS of a NOR and fall through one NMOS, so a gate opens faster than the other closes, which adds to the gap.
 
 .. list-table:: Gap generator devices, one two-finger unit each and two for the NOR gates of PHI_BC (finger width x length in um)
    :header-rows: 1
@@ -93,7 +93,7 @@ Non-overlap gap
 
 The gap of a line is measured on the gate nets of its two switches. As the control rises it runs from PARK falling through mid-supply to JOIN rising through it, and as the control falls from JOIN falling to PARK rising. The ``input_gap`` testbench (``benches/input_gap.sp``) drives PHI_BC, PHI_REF and PHI_SIG with 2 ns edges in the order of a row, with PHI_REF falling as PHI_SIG rises. It loads each line with 2 pF and a 150 kOhm bolometer to ground (R_B to the 3.3 V detector rail) and SUM with 0.2 pF. It prints the six gaps, the shortest as ``gap_ns`` and the longest as ``longest_ns``. The rows ``input_gap`` (at least 5 ns) and ``input_gap_longest`` (at most 30 ns, which keeps the float of the line short) are in both column configurations.
 
-.. list-table:: Gaps (ns), shortest and longest of the six, commit c5a1134
+.. list-table:: Gaps (ns), shortest and longest of the six, commit 6ce42d9
    :header-rows: 1
 
    * - Corner
@@ -102,33 +102,33 @@ The gap of a line is measured on the gate nets of its two switches. As the contr
      - SG13G2 shortest
      - SG13G2 longest
    * - tt
-     - 14.24
+     - 14.23
      - 17.92
-     - 11.33
-     - 14.99
+     - 11.31
+     - 14.90
    * - ss_hot
      - 20.91
-     - 25.29
-     - 16.55
-     - 22.27
+     - 25.25
+     - 16.57
+     - 22.20
    * - ff_cold
-     - 8.98
-     - 11.81
-     - 7.41
-     - 10.30
+     - 8.93
+     - 11.79
+     - 7.45
+     - 10.25
    * - ff_cold, schematic
+     - 5.27
+     - 6.19
      - 5.30
-     - 6.28
-     - 5.34
-     - 7.39
+     - 7.37
 
-The figures after extraction come from ``signoff sim signoff/column_KIT.toml input_gap -j 2`` on the build of commit c5a1134, and those of the schematic from the same command with ``--schematic``. The shortest gap is always LINE_S as PHI_SIG falls, and the longest is LINE_B and LINE_C as PHI_BC rises. The gap of a falling control is 1.8 to 3.1 ns shorter than that of a rising one.
+The figures after extraction come from ``signoff sim signoff/column_KIT.toml input_gap -j 2`` on the build of commit 6ce42d9, and those of the schematic from the same command with ``--schematic``. The shortest gap is always LINE_S as PHI_SIG falls, and the longest is LINE_B and LINE_C as PHI_BC rises. The gap of a falling control is 1.8 to 3.9 ns shorter than that of a rising one. The testbench runs with a 0.5 ns step, which reads the gaps up to 0.06 ns shorter than a 0.1 ns step. One extracted run at ff_cold, run again with ngspice from its run folder, took 16 s on SKY130 and 30 s on SG13G2, against 50 s and 111 s with the 0.1 ns step.
 
-The wiring of the delay nets is a large part of the load of the slow inverters, so the extracted gaps are 1.7 times those of the schematic on SKY130 and 1.4 times on SG13G2. The delay devices are sized so that the schematic keeps 5 ns at ff_cold as well, which puts the longest extracted gap at 25.3 ns on SKY130. A change to the layout of the generator blocks must therefore be followed by the testbench after extraction. The controls drive the NOR gates of PARK directly, so a control must have edges of a few ns, as in the testbench.
+The wiring of the delay nets is a large part of the load of the slow inverters, so the extracted gaps are 1.7 times those of the schematic on SKY130 and 1.4 times on SG13G2. The delay devices are sized so that the schematic keeps 5 ns at ff_cold as well, which puts the longest extracted gap at 25.2 ns on SKY130. A change to the layout of the generator blocks must therefore be followed by the testbench after extraction. The controls drive the NOR gates of PARK directly, so a control must have edges of a few ns, as in the testbench.
 
 The crossings of the specification's ranges were run once, outside CI, with ``signoff sim signoff/crossings_KIT.toml input_gap -j 2`` on the same build.
 
-.. list-table:: Gaps after extraction at the crossings (ns), commit c5a1134
+.. list-table:: Gaps after extraction at the crossings (ns), commit 6ce42d9
    :header-rows: 1
 
    * - Corner
@@ -137,25 +137,25 @@ The crossings of the specification's ranges were run once, outside CI, with ``si
      - SG13G2 shortest
      - SG13G2 longest
    * - ss_cold
-     - 14.45
-     - 18.91
-     - 11.22
-     - 14.94
+     - 14.42
+     - 18.90
+     - 11.20
+     - 14.92
    * - ff_hot_low
-     - 17.55
-     - 21.44
-     - 13.96
+     - 17.56
+     - 21.42
+     - 14.00
      - 19.12
    * - ss_low_rc
      - 20.91
-     - 25.29
-     - 16.55
-     - 22.27
+     - 25.25
+     - 16.57
+     - 22.20
    * - ff_high_rc
-     - 8.98
-     - 11.81
-     - 7.41
-     - 10.30
+     - 8.93
+     - 11.79
+     - 7.45
+     - 10.25
 
 Every crossing lies inside the range of the three corners. The cell has no resistor or capacitor device, so the passive corners give the figures of ss_hot and ff_cold.
 
@@ -206,7 +206,7 @@ The end and row dummies have drain, gate and source on one net. ``switch_pair`` 
 Sign-off
 --------
 
-.. list-table:: Sign-off of the build of commit c5a1134
+.. list-table:: Sign-off of the build of commit c5a1134, whose layouts and netlists 6ce42d9 keeps
    :header-rows: 1
 
    * - Check
@@ -229,7 +229,7 @@ Sign-off
      - ``python -m roic.rules.arrays KIT build/KIT/n2/gds/*.gds``
      - pass, ``switch_pair`` arrays on one centroid
      - pass
-   * - ``input_gap`` and ``input_gap_longest``
+   * - ``input_gap`` and ``input_gap_longest``, commit 6ce42d9
      - ``signoff sim signoff/column_KIT.toml input_gap -j 2``
      - met at every corner
      - met at every corner
