@@ -47,7 +47,8 @@ The cells built so far, on both kits, are listed below. Every build writes all o
 | `poly_resistor` | 16-unit poly string of the calibration DAC with dummy ends | `doc/primitives.rst` |
 | `integrator_n1`, `integrator_n2`, `integrator_n4`, `integrator_n8` | `amp_nN` with its Miller capacitor split and trimmed for the summing-node capacitance, `cint_nN`, reset, C1, park (`switch_park`) and Miller-section (`switch_miller`) switches, and the PMOS `comp_nN` that cancels the Miller switch's charge; loop margins in both resets and both counts | `doc/integrator.rst`, `doc/integrator_loop.rst` |
 | `hold` | `chold` with a top-plate switch to VCOM and a bottom-plate switch to OUT for each capacitor, all `switch_sample`, and a clear of each bottom plate to VCOM before it joins the output | `doc/hold.rst` |
-| `input_unit`, `switch_pair` | break-before-make steering of the four lines between SUM and VCOM with the cell's own gap, the two joins to SUM as one common-centroid pair | `doc/input_unit.rst` |
+| `switch_pair` | the two line switches onto the summing node, LINE_S and LINE_CDS, in one common-centroid array of each device type | `doc/input_unit.rst` |
+| `input_unit` | `switch_pair` and six `switch_line` cells that steer the four lines between SUM and VCOM, break-before-make, with the gap made from each control | `doc/input_unit.rst` |
 
 ## Source folders
 
