@@ -550,3 +550,10 @@ The specification's ranges allow corners that the three sign-off corners do not 
 The lowest margin at every crossing is above that of ff_cold (64.4 deg on SKY130, 69.2 deg on SG13G2), so the crossings break no row. Before the SKY130 resize for offset (commit 808e3dd) the SKY130 crossings gave 86.5, 70.1, 73.2 and 72.4 deg. At ff_hot_low the fast transistors run at the low supply and high temperature, where gm6 falls faster than gm1, as in the amplifier's own crossings (``doc/amp.rst``).
 
 The SG13G2 run at ss_cold did not finish. Its node sets follow VDD but not temperature, so at -40 C on the low supply the Newton iterations miss and every operating point falls back to gmin stepping and a transient run. The run was stopped after 40 min, when it had printed the two phases of the reference half of the row: 77.5 deg in reset_ref and 145.2 deg or no crossing in the reference integration. The slow, cold crossing is the one with the most margin on SKY130 (88.9 deg) and in the amplifier's own crossings.
+
+Trim for the summing node and Miller compensation
+-------------------------------------------------
+
+Since commit 4434ea7 the trim is set for C_S, the whole summing-node capacitance of the row, not for the 2 pF line alone: the charge C_S v_x that leaves the node as each ramp starts goes to C2 in one count and to C1 + C2 in the other, so k takes C_S in place of C_line. ``summing_node`` in ``specs/column.yaml`` gives what the node carries beside the line (3.28 pF on SKY130 and 3.59 pF on SG13G2), from the ``sum_node`` study testbench on the extracted cells (see Gain balance in the row document). The targets N k - 1 become 1.064, 3.383 and 8.789 on SKY130 and 1.068, 3.405 and 8.891 on SG13G2. The stray allowances were measured again after the change and after the switches lost their end dummies, and are now 117.8, 323.6 and 758.7 fF on SKY130 and 166.6, 408.9 and 806.2 fF on SG13G2. ``signoff sim signoff/study_KIT.toml miller_split_n2 miller_split_n4 miller_split_n8 --corner tt`` then gives 1.0616, 3.3607 and 8.7987 on SKY130 (-0.22, -0.67 and +0.11 percent) and 1.0669, 3.3921 and 8.8258 on SG13G2 (-0.06, -0.38 and -0.73 percent). Each Miller split testbench now solves its operating point before the AC sweep, because on the extracted SG13G2 cells the sweep's own solution fell back to a transient operating point that left both amplifiers in the wrong state.
+
+The Miller switch is ``switch_miller``, the reset switch's size with its PHI_B on a port. That PHI_B drives ``comp_nN``, a PMOS with source and drain on XM whose channel and overlap give XM back the charge that the switch and the PHI_MIL wiring leave there when PHI_MIL falls at the start of the reference count (see Charge budget in the row document). Its width is 8.0 um at N = 2 and 4 and 6.0 um at N = 8 on SKY130, and 5.0 um at every N on SG13G2, in units of two 0.5 um (SKY130) or 0.42 um (SG13G2) fingers. The device sits right of the integrating capacitor, and its MILB net has a trunk of its own between PHI_MIL and IBIAS.

@@ -1,7 +1,7 @@
 Integrator loop margins
 =======================
 
-The ``loop`` bench prints the phase margin of every integrator cell in every phase of a row, and the ``loop_pm`` row holds each value to at least 60 deg after extraction at tt, ss_hot and ff_cold. One deck holds ``integrator_n1``, ``integrator_n2``, ``integrator_n4`` and ``integrator_n8``, each with its own lines and hold capacitors, and steps all four through the six phases of a row with ``alter`` on the control sources. A single run per corner so prints 24 margins under ``loop.phase_margin_deg``. Each kit has its own deck, ``benches/loop_sky130.sp`` and ``benches/loop_sg13g2.sp``, which differ only in how they reach the operating point (see Operating point).
+The ``loop`` bench prints the phase margin of every integrator cell in every phase of a row, and the ``loop_pm`` row holds each value to at least 60 deg after extraction at tt, ss_hot and ff_cold. One deck holds ``integrator_n1``, ``integrator_n2``, ``integrator_n4`` and ``integrator_n8``, each with its own lines and hold capacitors, and steps all four through both resets and both counts of a row with ``alter`` on the control sources. A single run per corner so prints 16 margins under ``loop.phase_margin_deg``. Each kit has its own deck, ``benches/loop_sky130.sp`` and ``benches/loop_sg13g2.sp``, which differ only in how they reach the operating point (see Operating point).
 
 Probe
 -----
@@ -21,7 +21,7 @@ In the integrations the feedback factor falls with frequency as fast as the ampl
 Phase loads
 -----------
 
-Each phase carries exactly what the timing table connects to the integrator. The lines are ``switch_line`` pairs, one switch to SUM and one to VCOM, with a 150 kOhm bolometer on each line and 2 pF on LINE_S and LINE_CDS. All four pairs are present in every phase, so SUM always sees the off capacitance of the switches that are open, and a joined line also carries the off capacitance of its parking switch. For the B and C lines, which have no 2 pF of their own, that capacitance counts: a run without the parking switches, which also changed the DC inductor from 1 GH to 1 TH, read the reset margin of ``integrator_n1`` 2.4 deg higher at tt. The hold capacitors are the ``hold`` cell, ``chold`` with its bottom plates switched to OUT and its top plates switched to VCOM by ``switch_sample`` cells, open except in the phase that samples onto them. Up to commit 19cd6a2 the decks drew the same switches and array as a subcircuit of their own, without the cell's wiring and with the narrower SKY130 ``switch_sample``. With the cell, at commit 6a45fc7, the lowest margins read at most 0.2 deg below those of the table below (see Checks in Hold capacitors).
+Each phase carries exactly what the timing table connects to the integrator. Every line has its 150 kOhm bolometer, and LINE_S and LINE_CDS carry 2 pF. The lines sit on the input unit's own switch cells: ``switch_pair`` joins LINE_S and LINE_CDS to SUM, and ``switch_line`` cells join LINE_B and LINE_C and park every line on VCOM. All of them are present in every phase, so SUM always sees the off capacitance of the switches that are open. The cells are driven straight from the controls, without the input unit's gap logic and wiring: with the ``input_unit`` cell itself every operating point of the four-integrator deck took minutes of gmin and source stepping, and the runs did not end within signoff's 30 minutes (one integrator with its input unit took 10 s for its operating point against 0.2 s without it). The hold capacitor of the count is the ``hold`` cell, joined to OUT from the reset before its count to the end of the count, with its clear off.
 
 .. list-table:: Controls of each phase (1 is VDDA, 0 is VSSA)
    :header-rows: 1
@@ -32,44 +32,32 @@ Each phase carries exactly what the timing table connects to the integrator. The
      - PHI_MIL
      - Lines on SUM
      - Hold capacitor on OUT
-   * - reset_ref, reset before the reference integration
+   * - reset_ref, reset before the reference count
      - 1
      - 0
      - 1
      - B, C, CDS
-     - none
-   * - ref, reference integration
-     - 0
-     - 0
-     - 0
-     - B, C, CDS
-     - none
-   * - sample_ref, sample V_REF
-     - 0
-     - 0
-     - 1
-     - none
      - C_RS
-   * - reset_sig, reset before the signal integration
+   * - ref, reference count
+     - 0
+     - 0
+     - 0
+     - B, C, CDS
+     - C_RS
+   * - reset_sig, reset before the signal count
      - 1
      - 1
      - 1
      - B, C, S
-     - none
-   * - sig, signal integration
+     - C_SS
+   * - sig, signal count
      - 0
      - 1
      - 1
      - B, C, S
-     - none
-   * - sample_sig, sample V_SIG
-     - 0
-     - 1
-     - 1
-     - none
      - C_SS
 
-PHI_C1 changes during each reset, so each reset is printed with C1 out (reset_ref) and in (reset_sig). ``integrator_n1`` has no PHI_C1 and no PHI_MIL, so its two resets differ only in which 2 pF line is joined, as do its two integrations and its two sample phases.
+Each reset has the whole Miller capacitor from its first edge, because PHI_MIL rises on the edge that starts it. PHI_C1 changes during each reset, so each reset is printed with C1 out (reset_ref) and in (reset_sig). ``integrator_n1`` has no PHI_C1 and no PHI_MIL, so its two resets differ only in which 2 pF line and which hold capacitor are joined, as do its two counts.
 
 Operating point
 ---------------
@@ -79,7 +67,7 @@ The SKY130 deck reaches its operating point by Newton iterations from node sets 
 Nulling resistor
 ----------------
 
-The first extracted runs, without a nulling resistor, gave 58.6 deg in reset_sig of ``integrator_n2`` and 59.1 deg in the resets of ``integrator_n1`` on SKY130 at ff_cold, under the 60 deg of ``loop_pm``, with 63.6 deg at tt. In reset the amplifier drives the 2 pF CDS line through the reset and line switches, and extraction adds the Miller array's lanes to the first-stage output, which lowers the second pole. A resistor in series with the Miller capacitor was swept on the SKY130 schematic at ff_cold: 0, 10, 20 and 40 kOhm gave 66.1, 70.8, 75.4 and 84.4 deg in the worst phase. ``amp`` now has a PMOS in triode with its gate on VSSA from the first-stage output X to the Miller node XM (``miller_resistor``). In the amplifier it is 40.3 kOhm on SKY130 (1.0 um / 5.5 um since commit d6f5959, 28.9 kOhm at 4 um before) and 23.6 kOhm on SG13G2 at tt, and the Nulling resistor section of the Miller amplifier document gives every corner. It falls at ff_cold, where the margin is lowest, and rises at ss_hot, where the margin has room.
+The first extracted runs, without a nulling resistor, gave 58.6 deg in reset_sig of ``integrator_n2`` and 59.1 deg in the resets of ``integrator_n1`` on SKY130 at ff_cold, under the 60 deg of ``loop_pm``, with 63.6 deg at tt. In reset the amplifier drives the 2 pF CDS line through the reset and line switches, and extraction adds the Miller array's lanes to the first-stage output, which lowers the second pole. A resistor in series with the Miller capacitor was swept on the SKY130 schematic at ff_cold: 0, 10, 20 and 40 kOhm gave 66.1, 70.8, 75.4 and 84.4 deg in the worst phase. ``amp`` now has a PMOS in triode with its gate on VSSA from the first-stage output X to the Miller node XM (``miller_resistor``). In the amplifier it is about 62 kOhm on SKY130 (1.0 um / 8.5 um since commit 4434ea7, 5.5 um from commit d6f5959 and 4 um before) and 23.6 kOhm on SG13G2 at tt, and the Nulling resistor section of the Miller amplifier document gives every corner. It falls at ff_cold, where the margin is lowest, and rises at ss_hot, where the margin has room.
 
 Margins
 -------
@@ -94,6 +82,16 @@ The reset and both sample phases have a feedback factor near 1 and the whole Mil
      - ss_hot
      - ff_cold
      - Where
+   * - SKY130, commit 2419074
+     - 73.1
+     - 82.5
+     - 63.7
+     - integrator_n1 in reset_sig
+   * - SG13G2, commit 2419074
+     - 67.1
+     - 70.6
+     - 64.4
+     - integrator_n1 in reset_ref
    * - SKY130, commit d6f5959
      - 72.7
      - 80.3
@@ -110,7 +108,7 @@ The reset and both sample phases have a feedback factor near 1 and the whole Mil
      - 69.2
      - integrator_n1 in either reset
 
-The SKY130 row of commit d6f5959 is from ``signoff run signoff/column_sky130.toml --only drc,lvs,pex,spec -j 2``, and the rows of commit b41b54f from ``signoff sim signoff/column_KIT.toml loop -j 3``. The SKY130 resize of the amplifier for offset (see the Offset section of the Miller amplifier document) puts the load mirror's pole near 7 MHz, which the longer nulling resistor offsets at tt and ss_hot but not fully at ff_cold.
+The rows of commit 2419074 are the four phases with the hold capacitor joined in reset, from ``signoff sim signoff/column_KIT.toml loop -j 3``, which took 159 s on SKY130 and 118 s on SG13G2 for the three corners. With the hold capacitor joined in reset the SKY130 margin of integrator_n1 at ff_cold fell to 58.1 deg with the 5.5 um nulling resistor, and 7.0 um gave 60.3 deg and 8.5 um 62.4 deg, so the resistor is now 8.5 um. The older rows had six phases and no hold capacitor in reset. The SKY130 row of commit d6f5959 is from ``signoff run signoff/column_sky130.toml --only drc,lvs,pex,spec -j 2``, and the rows of commit b41b54f from ``signoff sim signoff/column_KIT.toml loop -j 3``. The SKY130 resize of the amplifier for offset (see the Offset section of the Miller amplifier document) puts the load mirror's pole near 7 MHz, which the longer nulling resistor offsets at tt and ss_hot but not fully at ff_cold.
 
 .. list-table:: Phase margin (deg) and crossover (MHz), SKY130, ff_cold, extracted, commit d6f5959
    :header-rows: 1

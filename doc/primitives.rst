@@ -257,7 +257,7 @@ Design
 
 The NMOS MN has its gate on PHI and the PMOS MP has its gate on PHI_B. Each main device has a dummy of half its width and the same length on the A side (MNDA, MPDA) and on the B side (MNDB, MPDB), with source and drain shorted to that node. Only the PMOS dummies are clocked. Their gates are on PHI, so they form their channel as the PMOS opens. The NMOS dummies have their gates on VSSA and stay off, because an NMOS dummy on PHI_B adds charge rather than removing it (see Charge injection below). They are kept as devices, so both arrays keep the same units and A and B see the same junction and overlap capacitance. The inverter MNI, MPI is half the size of the main devices.
 
-Each device type is one common-centroid array of two-finger units with a dummy finger at both ends of each row and a dummy row above and below, like the arrays of ``amp``. The main device fills one half of four rows and its two dummies fill the other halves, and the inverter device takes one half of the first and last rows. Each half row is the point image of another, so MN, MNDA, MNDB and MNI share one centroid and the own arrays rule holds for the cell. Rows whose source is A carry the A-side dummy and rows whose source is B carry the B-side dummy, because neighbouring units share a source column. The NMOS array sits in a closed p-tap ring and the PMOS array in a closed n-tap ring in n-well. Fourth-metal trunks above the two arrays join them, the ports are pinned on the trunks, and one thick-oxide marker covers the cell.
+Each device type is one array of two-finger units. The main device fills one half of four rows and its two dummies fill the other halves, and the inverter device takes one half of the first and last rows, whose other halves are units on the rail. Each half row is the point image of another, so MN, MNDA, MNDB and MNI share one centroid. A switch is not a matched array, so since commit 4434ea7 its arrays have no end dummies and no dummy rows and carry no unit labels for the own arrays rule: every extracted device is simulated in every run of the row and loop testbenches, and the end dummies and dummy rows were 56 of the 96 devices of each switch cell. The half-size dummies stay, because they cancel the channel charge. Rows whose source is A carry the A-side dummy and rows whose source is B carry the B-side dummy, because neighbouring units share a source column. The NMOS array sits in a closed p-tap ring and the PMOS array in a closed n-tap ring in n-well. Fourth-metal trunks above the two arrays join them, the ports are pinned on the trunks, and one thick-oxide marker covers the cell.
 
 The dummies are devices of the schematic with their real nets, so LVS keeps and compares them. ``roic build`` also writes ``switch_line_nodummy.spice``, the schematic of ``switch_line`` without its four dummy devices. It has no layout and is never signed off, and the ``switch_charge`` testbench reads it through ``[spice] include`` of each configuration.
 

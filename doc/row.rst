@@ -130,3 +130,117 @@ Testbench
 The rows ``row_offset`` (within 6 mV of zero), ``row_gain_match`` (at most 3.5 mV, 0.35 percent of a 1 V swing) and ``row_memory`` (at most 1 mV) hold the N = 2 figures at tt, ss_hot and ff_cold after extraction, and ``row_offset_n8``, ``row_gain_match_n8`` and ``row_memory_n8`` print the N = 8 figures as stretch rows. A run of N = 2 and N = 8 in one deck took 1.9 times as long as the two runs apart, because the edges of both rows make the time steps of both, so each N has its own deck.
 
 The testbench writes no waveform. Each row is one run of ngspice at each corner, with KLU, a print step of 20 ns, and the PWL corners as breakpoints.
+
+Charge budget
+-------------
+
+With no input current, V_SIG - V_REF is set by the charge that lands at the start of each count. A charge q on the summing node or inside the amplifier is divided by C2 in the reference count and by C1 + C2 in the signal count, so it adds (N - 1) q/C_INT to V_REF - V_SIG. The contributors were found with zero-current runs of the first row testbench, which drew the input unit and the hold capacitors from ``switch_line``, ``switch_sample`` and ``chold`` cells before those cells existed, on the extracted integrator_n2 of SKY130 at tt with the amplifier of that time (V_REF read 50 ns after the count ends).
+
+.. list-table:: Contributors to the zero-current V_SIG - V_REF, SKY130, integrator_n2, extracted, tt
+   :header-rows: 1
+
+   * - Contributor
+     - Run
+     - Share
+   * - all
+     - the testbench as it stands
+     - -33.9 mV
+   * - PHI_MIL: the Miller switch and the PHI_MIL wiring beside XM and X1
+     - PHI_MIL held high (parameter mil = 1), -0.7 mV left
+     - -33.2 mV
+   * - of which the layout
+     - the schematic gives -10.4 mV and -0.3 mV with PHI_MIL held high; the extracted cell has 9.9 fF from PHI_MIL to XM and 12.5 fF to X1, and a capacitor from PHI_MIL to XM moves V_SIG - V_REF by -2.06 mV/fF (10 fF and 30 fF added in the testbench)
+     - about -23 mV
+   * - the reset switch and the PHI_RST wiring beside SUM (10.3 fF)
+     - what is left with PHI_MIL held high
+     - within -0.7 mV
+   * - the hold switches
+     - the held value against the ideal sample
+     - +0.3 mV
+
+On SG13G2 the same testbench gave -32.7 mV, and -1.1 mV with PHI_MIL held high. Nearly all of the fixed charge is therefore the PHI_MIL edge at the start of the reference count, and two thirds of it is the wiring of the Miller switch, whose PHI_MIL riser and trunk run beside XM and X1.
+
+The charge is cancelled in the integrator. ``comp_nN`` is a PMOS with source and drain on XM and its gate on the PHI_B of the Miller switch (``switch_miller``, the reset switch's size with its PHI_B on a port), so it turns off on the edge that opens the switch and gives XM back a charge of the opposite sign. A MOS channel follows the switch over the corners: an ideal capacitor from the complement of PHI_MIL to XM, sized for tt, left +1.2, +2.7 and -6.6 mV at tt, ss_hot and ff_cold, where a 22 um PMOS driven the same way left -1.9, +0.3 and -5.1 mV. A MIM capacitor would also move by about 15 percent with the capacitor corner. Its width is set from row testbench runs for N = 2 and N = 8 on each kit (``miller_comp`` in ``specs/column.yaml``), and N = 4, which no row holds, lies between them.
+
+Gain balance
+------------
+
+The two counts have equal gains when the reference count keeps k times the C_F w_u of the signal count, k = (G + N C_S/T_INT)/(G + C_S/T_INT), where C_S is everything on the summing node but the feedback capacitor. The charge C_S v_x that leaves the node as the ramp starts goes to C2 in one count and to C1 + C2 in the other, and a smaller lag in the reference count makes up for it. The Miller capacitor was trimmed for the 2 pF line alone. The ``sum_node`` study testbench measures C_S on the extracted integrator with its input unit and lines, in the signal count with the amplifier unbiased, from the currents into SUM and out of FB at 100 kHz:
+
+.. list-table:: Summing-node capacitance C_S with LINE_S (2 pF) joined, extracted
+   :header-rows: 1
+
+   * - Kit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - SKY130
+     - 5.28 pF
+     - 5.43 pF
+     - 5.13 pF
+   * - SG13G2
+     - 5.59 pF
+     - 5.68 pF
+     - 5.50 pF
+
+These are from ``signoff sim signoff/study_KIT.toml sum_node --corner tt,ss_hot,ff_cold`` on the build of commit 4434ea7 with the switches of that time. The 3.3 to 3.6 pF beside the line are the input unit's switches and wiring, the idle lines' parking switches, and the integrator's own node. The unbiased amplifier leaves out the channel part of the input pair's gate capacitance, a few tens of fF. ``summing_node`` in ``specs/column.yaml`` holds the tt value less the line, and the trim is now set for C_S: N k - 1 is 1.064, 3.383 and 8.789 on SKY130 and 1.068, 3.405 and 8.891 on SG13G2 at N = 2, 4 and 8, against 1.025, 2.074 and 7.691 for the line alone. The stray allowances were measured again with the ``miller_split`` testbenches, and the effective ratio at tt is within 0.7 percent of the target on both kits.
+
+Three runs of the first row testbench (the stand-in cells, V_REF read 50 ns after the count ends) on the extracted SKY130 integrator_n2 at tt, with the trim for the line alone, located the gain mismatch. The table gives the change of V_SIG - V_REF from the zero-current row, read across the capacitors and as the ideal sample.
+
+.. list-table:: Change of V_SIG - V_REF from the zero-current row, first row testbench, SKY130, tt
+   :header-rows: 1
+
+   * - Run
+     - 140 kOhm, held (ideal)
+     - 160 kOhm, held (ideal)
+     - memory
+   * - as driven
+     - +21.4 mV (+17.8 mV)
+     - -18.8 mV (-15.8 mV)
+     - 17.7 mV
+   * - PHI_MIL held high
+     - +367 mV
+     - -310 mV
+     - 37.2 mV
+   * - reset before the signal 3 us
+     - +18.6 mV (+15.1 mV)
+     - -20.0 mV (-17.0 mV)
+     - 3.7 mV
+   * - both resets 3 us
+     - +18.6 mV (+15.0 mV)
+     - -19.9 mV (-17.0 mV)
+     - 0.004 mV
+
+PHI_MIL held high undoes the Miller split, and the reference count then loses twice the signal count's share to the lag. The mismatch is 1.4 to 2 percent, with V_SIG larger, and a longer reset does not remove it, so it is not memory. The held values differ from the ideal sample by about 3.3 mV per volt of swing, the hold capacitor's lag and the charge of its bottom-plate switch. The waveforms put the rest on the node charge: the summing node lags by 18.1 mV in the reference count and 18.3 mV in the signal count, where the trim for 5.3 pF asks for 2 percent less lag in the reference count, and the reset before the signal has not settled when the signal count starts (the summing node is 5 mV off after a 140 kOhm row). The trim for C_S alone took the gain figure of the row testbench with the cells from 18.6 to 10.3 mV at tt and from 31.8 to 22.6 mV at ff_cold on SKY130 (builds of commit cc38f8e without and with the trim change).
+
+The effective Miller ratio is held at tt only. The stray allowance is built of MIM units, which move with the capacitor corner while the strays on X and XM do not, so the ratio is 2.3 percent high at ss_hot and 2.8 percent low at ff_cold at N = 2 (see the Miller trim in the integrator document). Each percent costs about 0.43 percent of gain balance, which is most of what is left at ff_cold.
+
+Memory
+------
+
+Every reset starts from the output's last value, up to 1.05 V from VCOM, and must leave no trace of it. The output stage sinks only the 5 uA of M7, and in reset the output carries the summing node's C_S of more than 5 pF, the hold capacitor and the feedback capacitor's charge, so a reset that starts near 2.7 V slews for most of its microsecond and then rings. In the first row testbench (SKY130, tt) the memory was 17.7 mV. It fell to 3.7 mV with the reset before the signal lengthened to 3 us and to 0.004 mV with both resets at 3 us, so the memory is settling alone. The reset before the signal also carries C_SS with the previous row's V_SIG, which has nothing to do with the output's value at that moment.
+
+The hold cell now clears each capacitor to VCOM before it joins the output: the top-plate switch closes 20 ns into the reset, a 20 um NMOS joins the bottom plate to VCOM until the bottom-plate switch closes 100 ns later, and the capacitor meets the output empty (see the hold document). This takes away the previous row's V_SIG from the reset before the signal, but not the output's own start from the last held value, and it did not bring the memory under 1 mV.
+
+Amplifier offset
+----------------
+
+The amplifier's offset moves the summing node, and the 20 uS of bolometers turn it into a current common to both counts, about 30 V of swing for each volt of offset. Both counts cancel that swing only as far as their gains match, so the offset is held to about 4 mV sigma, about 0.12 V of swing sigma. The SKY130 amplifier was resized for it (see the Offset section of the Miller amplifier document), with a longer and wider input pair and a long load mirror in strong inversion.
+
+.. list-table:: Input offset of amp_n2 as a follower, 40 mismatch samples, extracted, tt
+   :header-rows: 1
+
+   * - Kit
+     - Sigma
+     - Swing sigma for 20 uS
+   * - SKY130, before the resize
+     - 11.0 mV
+     - 0.33 V
+   * - SKY130
+     - 3.15 mV
+     - 0.095 V
+   * - SG13G2
+     - 3.26 mV
+     - 0.098 V
+
+The figures are from ``signoff sim signoff/study_KIT.toml amp_n2_offset --samples 40 --corner tt`` at commit d6f5959 (SKY130) and be47d3e (SG13G2, whose amplifier was not changed). The resize moved the second pole, and the SKY130 nulling resistor was lengthened from 5.5 um to 8.5 um to keep loop_pm with the hold capacitor joined in reset (see the integrator loop margins document).
