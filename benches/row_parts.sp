@@ -5,10 +5,11 @@
 * and the bottom of the output range, and the third and fifth show what each of them leaves behind.
 .options klu rshunt=1e12
 .param tint=8u tedge=2n
-* Length of the reset before the reference (at least 1 us and 3 us - T_INT/N) and before the signal, and
-* PHI_MIL's level in the reference count. The bench runs the Timing section's values; the studies of the
-* charge budget change them.
-.param tref={max(1u, 3u - tint/split)} tsig=1u mil=0
+* Length of the reset before the reference and before the signal, and PHI_MIL's level in the reference
+* count. The reset before the reference lasts 3 us at every N, because the output must come back from the
+* last held value, up to 1.05 V away, on the 5 uA that its output stage sinks. With 1 us a row carried
+* 18 to 87 mV into the next one. The studies of the charge budget change these parameters.
+.param tref=3u tsig=1u mil=0
 .csparam tref={tref}
 .csparam tsig={tsig}
 .csparam split={split}

@@ -113,7 +113,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The hold capacitor joined the output late in the reset with its last value on it, up to 1.05 V from VCOM, and the output also came back from the previous held value, while every testbench ran one row from rest. An unsettled summing node at the start of a count moves V_REF - V_SIG by about 0.4 times the error at N = 2, and C_RS always brings the previous row's V_REF.
      - high
      - The hold capacitor joins at the start of the reset. A reset leaves no trace of the row before it, which a two-row testbench holds.
-     - The ``row`` testbench runs five rows in a chain and holds the change of the zero-current V_SIG - V_REF after a row that ends near 2.7 V against one that ends near 0.6 V under 1 mV at N = 2 (``row_memory``, and ``row_memory_n8`` as a stretch row). The hold cell clears each capacitor to VCOM before it joins. The row is not met yet and stands in ``signoff/pending`` with its figures (see Memory in the row document).
+     - The ``row`` testbench runs five rows in a chain and holds the change of the zero-current V_SIG - V_REF after a row that ends near 2.7 V against one that ends near 0.6 V under 1 mV at N = 2 (``row_memory``, and ``row_memory_n8`` as a stretch row). The hold cell clears each capacitor to VCOM before it joins, and the reset before the reference lasts 3 us. The row is met at every corner on both kits, under 0.1 mV, in ``signoff sim signoff/column_KIT.toml row --at tref=3u`` at commit 4774d82 (see Memory in the row document).
    * - U2
      - The plan's own runs gave about 2 percent gain mismatch at N = 2 (extracted, tt), about 2.3 mV of residual sigma against the 2 mV row, and the plan treated it as an offset.
      - high

@@ -60,7 +60,7 @@ Cells
 Edges
 -----
 
-The testbench drives one row with the edges below and repeats it. A row starts in the reset before the reference, which lasts a = 1 us at N = 2 and 2 us at N = 8. Every edge takes 2 ns.
+The testbench drives one row with the edges below and repeats it. A row starts in the reset before the reference, which lasts a = 3 us at every N, and the reset before the signal lasts 1 us. Every edge takes 2 ns. The architecture's timing asks for at least 1 us, or 3 us - T_INT/N where that is longer, and lets the reset before the reference grow where a row leaves a trace in the next. It must grow here (see Memory), so a row lasts 16.1 us at N = 2 and 13.1 us at N = 8.
 
 .. list-table:: Edges of one row as the row testbench drives them
    :header-rows: 1
@@ -127,7 +127,7 @@ Testbench
    * - end_high_nN_v, end_low_nN_v
      - V_REF held in the 140 kOhm and the 160 kOhm rows
 
-The rows ``row_offset`` (within 6 mV of zero), ``row_gain_match`` (at most 3.5 mV, 0.35 percent of a 1 V swing) and ``row_memory`` (at most 1 mV) hold the N = 2 figures at tt, ss_hot and ff_cold after extraction, and ``row_offset_n8``, ``row_gain_match_n8`` and ``row_memory_n8`` print the N = 8 figures as stretch rows. A run of N = 2 and N = 8 in one deck took 1.9 times as long as the two runs apart, because the edges of both rows make the time steps of both, so each N has its own deck.
+The rows ``row_offset`` (within 6 mV of zero), ``row_gain_match`` (at most 3.5 mV, 0.35 percent of a 1 V swing) and ``row_memory`` (at most 1 mV) hold the N = 2 figures at tt, ss_hot and ff_cold after extraction, and ``row_offset_n8``, ``row_gain_match_n8`` and ``row_memory_n8`` print the N = 8 figures as stretch rows. Each N has its own deck, because the edges of both rows would make the time steps of both: on the SKY130 schematic at tt, with stand-in cells, N = 2 and N = 8 in one deck took 81 s of ngspice time against 21 s and 24 s apart.
 
 The testbench writes no waveform. Each row is one run of ngspice at each corner, with KLU, a print step of 20 ns, and the PWL corners as breakpoints.
 
@@ -220,7 +220,7 @@ Memory
 
 Every reset starts from the output's last value, up to 1.05 V from VCOM, and must leave no trace of it. The output stage sinks only the 5 uA of M7, and in reset the output carries the summing node's C_S of more than 5 pF, the hold capacitor and the feedback capacitor's charge, so a reset that starts near 2.7 V slews for most of its microsecond and then rings. In the first row testbench (SKY130, tt) the memory was 17.7 mV. It fell to 3.7 mV with the reset before the signal lengthened to 3 us and to 0.004 mV with both resets at 3 us, so the memory is settling alone. The reset before the signal also carries C_SS with the previous row's V_SIG, which has nothing to do with the output's value at that moment.
 
-The hold cell now clears each capacitor to VCOM before it joins the output: the top-plate switch closes 20 ns into the reset, a 20 um NMOS joins the bottom plate to VCOM until the bottom-plate switch closes 100 ns later, and the capacitor meets the output empty (see the hold document). This takes away the previous row's V_SIG from the reset before the signal, but not the output's own start from the last held value, and it did not bring the memory under 1 mV.
+The hold cell now clears each capacitor to VCOM before it joins the output: the top-plate switch closes 20 ns into the reset, a 20 um NMOS joins the bottom plate to VCOM until the bottom-plate switch closes 100 ns later, and the capacitor meets the output empty (see the hold document). This takes away the previous row's V_SIG from the reset before the signal, which otherwise has to settle from it in its one microsecond. It does not take away the output's own start from the last held value in the reset before the reference, and with that reset at 1 us the memory was still 18 to 55 mV on SKY130 and 10 to 87 mV on SG13G2. The reset before the reference therefore lasts 3 us, and the memory is under 0.1 mV at every corner on both kits (see Results). With 1.5 us and 1.75 us the SKY130 memory was 7.1 and 0.10 mV at tt, 4.0 and 0.70 mV at ss_hot, and 0.47 and 3.0 mV at ff_cold, where the output still rings, so the reset was not cut any closer (runs of the hold cell's branch before the other changes of this document, ``signoff sim ... row --at tref=...``).
 
 Amplifier offset
 ----------------
@@ -244,3 +244,80 @@ The amplifier's offset moves the summing node, and the 20 uS of bolometers turn 
      - 0.098 V
 
 The figures are from ``signoff sim signoff/study_KIT.toml amp_n2_offset --samples 40 --corner tt`` at commit d6f5959 (SKY130) and be47d3e (SG13G2, whose amplifier was not changed). The resize moved the second pole, and the SKY130 nulling resistor was lengthened from 5.5 um to 8.5 um to keep loop_pm with the hold capacitor joined in reset (see the integrator loop margins document).
+
+Results
+-------
+
+.. list-table:: Row figures at N = 2 after extraction (mV, and V for the range ends)
+   :header-rows: 1
+
+   * - Kit, corner
+     - row_offset (within 6)
+     - ideal sample
+     - row_gain_match (at most 3.5)
+     - row_memory (at most 1)
+     - end after 140 kOhm, 160 kOhm
+   * - SKY130, tt
+     - 4.47
+     - 3.92
+     - 7.07
+     - 0.005
+     - 2.71 V, 0.77 V
+   * - SKY130, ss_hot
+     - 3.92
+     - 3.52
+     - 3.98
+     - 0.081
+     - 2.51 V, 0.94 V
+   * - SKY130, ff_cold
+     - -0.82
+     - -1.83
+     - 17.3
+     - 0.008
+     - 3.00 V, 0.53 V
+   * - SG13G2, tt
+     - -2.21
+     - -2.20
+     - 8.50
+     - 0.085
+     - 2.62 V, 0.81 V
+   * - SG13G2, ss_hot
+     - 1.76
+     - 1.52
+     - 2.69
+     - 0.008
+     - 2.48 V, 0.93 V
+   * - SG13G2, ff_cold
+     - -0.93
+     - -0.06
+     - 12.2
+     - 0.006
+     - 2.79 V, 0.67 V
+
+The figures are from ``signoff sim signoff/column_KIT.toml row --at tref=3u -j 3`` on the build of commit 4774d82, which is the testbench as it stands now. row_offset and row_memory are met at every corner on both kits. row_gain_match is met only at ss_hot on SG13G2, and stands in ``signoff/pending`` with these figures. At ss_hot the 140 kOhm and 160 kOhm rows end inside the range (2.5 V and 0.9 V), because the amplifier keeps less of equation (2) there.
+
+Attempts
+--------
+
+.. list-table:: Changes made for the three rows, in order, with what each did to the figures
+   :header-rows: 1
+
+   * - Change
+     - Effect
+   * - Miller compensation device ``comp_nN`` on XM
+     - row_offset from between -27.6 and -41.4 mV (SKY130) and about -33 mV at tt (SG13G2) to within 6 mV at every corner
+   * - Miller trim for the whole summing-node capacitance C_S
+     - row_gain_match on SKY130 from 18.6 to 10.3 mV at tt and from 31.8 to 22.6 mV at ff_cold
+   * - clear of each hold capacitor to VCOM before it joins the output
+     - row_memory not brought down (SKY130 tt 25.8 mV before, 42.9 mV after, with other changes of the same commit)
+   * - longer resets, testbench parameters only
+     - both resets at 3 us bring the memory to 0.004 mV (first row testbench, SKY130, tt), the reset before the signal at 3 us alone to 3.7 mV
+   * - the reset before the reference at 3 us, with the clear
+     - row_memory met at every corner on both kits, under 0.1 mV
+
+What is left for the gain balance is the Miller ratio's spread over the corners, which the stray allowance of MIM units causes (a non-MIM allowance or fewer strays on X and XM would hold it), the reset before the signal, which does not settle from the range ends within its microsecond, and the hold capacitor's lag of 3 mV per volt of swing. It stays open.
+
+Cost
+----
+
+One extracted run of ``row`` (five rows at N = 2 with the 3 us reset) took 154 to 166 s of ngspice time on SKY130 and 245 to 266 s on SG13G2 (``signoff sim signoff/column_KIT.toml row --at tref=3u -j 3`` at commit 4774d82, with other runs on the machine beside them). That is 32 s and 51 s a row, against the 30 s that the column's runs may average. The switches lost their end dummies and dummy rows before these runs, which took the extracted input unit from 816 to 544 devices, the hold cell from 384 to 224 devices with its clear, and integrator_n2 from 764 to 500 devices with its compensation device, on SKY130.
