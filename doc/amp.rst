@@ -246,7 +246,7 @@ The extraction adds junction and wiring capacitance, which lowers the unity-gain
 
 The capacitor corners move the unity-gain frequency as much as the transistor corners do. On SKY130 they move the plate edge by 0.095 um, which on a 5.305 um unit puts CC at 1099 fF with high capacitance and 818 fF with low, against 952 fF at tt. The SG13G2 corners scale the capacitance per area by 10 percent (1124 fF and 922 fF). The ss_hot corner and the ss_low_rc crossing differ only in their passives, and their post-layout unity-gain frequencies are 1.02 MHz and 1.31 MHz on SKY130.
 
-Note that the amp_swing rows are the project's own. The range rows of the specification need a closed-loop error under 1 percent at 0.6 V and 2.7 V, and the smallest feedback factor of the integrator (C2 at N = 8 against a 2 pF line) is 0.15, which takes 57 dB. The rows ask 60 dB.
+Note that the amp_swing rows are the project's own. The range rows of the specification hold the gain error within 1 percent of the mid-range gain of the same corner at 0.6 V and 2.7 V. A closed-loop error under 1 percent there bounds that change, and the smallest feedback factor of the integrator (C2 at N = 8 against a 2 pF line) is 0.15, which takes 57 dB. The rows ask 60 dB.
 
 Unity-gain frequency by hand
 ----------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The column plan was reviewed before design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. A second review of the plan added cases S1 to S3, a review of the revised plan added cases T1 to T5, and a review of the hold-capacitor timing added cases U1 to U5. The plan was changed for every finding, and no limit of the specification was eased.
+The column plan was reviewed before design work by reviewers who had only the requirements and the plan, and who reported only faults that they could show with a concrete case. A second review of the plan added cases S1 to S3, a review of the revised plan added cases T1 to T5, a review of the hold-capacitor timing added cases U1 to U5, and a review of the documents added case U6. The plan was changed for every finding, and no limit of the specification was eased.
 
 The last column names the test or run that covers each finding. Where that test does not exist yet, the finding's part stands in ``signoff/pending`` under the row named here, and the fix is carried in that part's description until it is built.
 
@@ -47,7 +47,7 @@ The last column names the test or run that covers each finding. Where that test 
    * - R7
      - I_S = VCOM/R_S is a hyperbola, so an R_S sweep showed 7 percent gain error at 0.6 V and 2.7 V even for an ideal column.
      - medium
-     - The range bench sweeps VDET, which moves I_INT linearly, and refers the gain to I_INT from equation (1).
+     - The range bench sweeps VDET, which moves I_INT linearly, refers the gain to I_INT from equation (1), and holds the gain error against the mid-range gain of the same corner.
      - Not built yet, under ``column_*:spec:range_low`` and ``range_high``. The swing of ``amp`` alone is in ``doc/amp.rst``.
    * - R8
      - Both held values of a row exist together for only 5 us at N = 2 and 2 us at N = 8.
@@ -125,12 +125,17 @@ The last column names the test or run that covers each finding. Where that test 
      - PHI_MIL rises on the edge that starts the reset.
      - The ``loop`` testbench runs both resets and both counts with PHI_MIL high from the first edge of each reset, the lines of the count that follows and its hold capacitor joined, and loop_pm holds every margin at 60 deg or more after extraction at tt, ss_hot and ff_cold on both kits (see the integrator loop margins document).
    * - U4
-     - The hand-model test against plain equation (2) within 25 percent fails on a correct column, because the built amplifier keeps 0.51 to 0.58 of equation (2).
+     - The hand-model test against plain equation (2) within 25 percent fails on a correct column, because the built row keeps only part of equation (2), and that part moves with the corner. After extraction at N = 2, V_REF of the 140 kOhm row is 0.51, 0.41 and 0.64 of equation (2) at tt, ss_hot and ff_cold on SKY130, and 0.46, 0.40 and 0.54 on SG13G2 (Results in the row document).
      - medium
      - That case stays in as a listed miss with its reason, and a third test holds the swing between 0.4 and 0.8 of plain equation (2).
-     - ``tests/test_row.py`` holds the swings of the row testbench at 140 kOhm and 160 kOhm between 0.4 and 0.8 of plain equation (2) on the schematic of both kits. The swing tests of the hand model on the row testbench with the zero-current values taken off are not written yet, under ``roic:check:hand_model``.
+     - ``tests/test_row.py`` holds the swings of the row testbench at 140 kOhm and 160 kOhm between 0.4 and 0.8 of plain equation (2) on the schematic of both kits at tt. The swing tests of the hand model on the row testbench with the zero-current values taken off are not written yet, under ``roic:check:hand_model``.
    * - U5
      - The CI budget assumed 20 s for a column run, while the nearest measured extracted run took 48 s, so the column alone would take about 63 min on 8 cores.
      - medium
      - CI runs on the project's 8-core machine, and the column's runs must average under 30 s, measured on a stand-in row before the column testbenches are written.
      - The cost of one extracted row run on each kit and the stage times are in ``doc/ci_times.rst``. The switches now have no end dummies or dummy rows, which took about 40 percent of the devices out of the row and loop testbenches.
+   * - U6
+     - With R_B on VDDA, which Table I calls V_DD, each count integrates (VDDA - 2·VCOM)/R_B, 2 uA at ss_hot and ff_cold, and OUT rails.
+     - medium
+     - VDET is a rail of its own at 2·VCOM.
+     - Documents only (integrator document, Equations).

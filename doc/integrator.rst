@@ -317,7 +317,9 @@ The current into the summing node is equation (1), with each bolometer in series
 
    I_{INT} = \frac{V_{DD} - V_{COM}}{R_B + R_{ON}} - \frac{V_{COM}}{R_S + R_{ON}} + \frac{V_{DAC} - V_{COM}}{R_C + R_{ON}}
 
-V_DD here is the detector rail VDET (3.3 V). Equation (2) turns the current into the swing of one integration of length T on the feedback capacitor C_F, and equation (8) gives the split, N = 1 + C1/C2. The reference integration has T = T_INT/N and C_F = C2 = C_INT/N, and the signal integration has T = T_INT and C_F = C_INT, so both have the gain T_INT/C_INT.
+V_DD here is the detector rail VDET, a rail of its own at 2·V_COM (3.3 V) that you must never take from VDDA. With V_DAC at V_COM, the hardwired code, equation (1) splits into the pixel current V_COM/R_B - V_COM/R_S and (VDET - 2·V_COM)/R_B. Each count integrates the second term beside the pixel current, and the hardwired code of the reference count cannot cancel it. By equation (2) it moves each count by T_INT/(R_B·C_INT), 17.8 V for each volt of VDET - 2·V_COM with 150 kOhm bolometers. It is common to both counts, so it cancels in V_SIG - V_REF only as far as their gains match, and it takes up output range. With R_B on VDDA, which is 3.0 V at ss_hot and 3.6 V at ff_cold, the second term is about 2 uA, five times the pixel current of a 145 kOhm bolometer, and drives OUT into a rail.
+
+Equation (2) turns the current into the swing of one integration of length T on the feedback capacitor C_F, and equation (8) gives the split, N = 1 + C1/C2. The reference integration has T = T_INT/N and C_F = C2 = C_INT/N, and the signal integration has T = T_INT and C_F = C_INT, so both have the gain T_INT/C_INT.
 
 The amplifier is treated as a single pole at its unity-gain frequency w_u. A ramp of slope S holds the summing node at v_x = -S/w_u behind VCOM. The bolometers, of total conductance G, then return G·v_x for the whole ramp, and the line that leaves at the end takes C_line·v_x with it. The swing of one integration is therefore
 
@@ -462,7 +464,7 @@ The figures below come from ``signoff sim signoff/study_KIT.toml integrate cint_
 None of the twelve cases meets its limit, and each stays in ``tests/test_integrate.py`` as a strict expected failure with its figure. The SKY130 figures have moved since, and the test holds those of commit d6f5959: V_REF and V_SIG of 0.681 V and 0.619 V at N = 2 and 0.698 V and 0.503 V at N = 8, and V_SIG - V_REF of 515.1 mV and 230.7 mV with R_CDS = 150 kOhm. Before the resize of the amplifier for offset (commit be47d3e) the last two were 526.8 mV and 242.6 mV. Two effects account for the misses.
 
 - The line switches leave charge on the summing node as they open at the end of each integration. With R_CDS = 150 kOhm the reference current is zero, yet V_REF is 80.4 mV at N = 2 and 286.2 mV at N = 8 on SKY130 (114.1 mV and 356.7 mV on SG13G2), which is 103 to 169 fC on C2. The same charge lands on C1 + C2 in the signal integration, so it adds (N - 1)·Q/C_INT to V_REF - V_SIG. LINE_B and LINE_C carry no capacitance in the bench, so the line side of their switches cannot take its share of the channel charge. The ``switch_charge`` row holds the line side with a source and does not see this case.
-- The amplifier of the integrator has w_u of 1.1 to 1.45 MHz, against the 4 MHz that the architecture assumed. G/(C_F·w_u) is then about 0.77, and every swing is near 0.56 of equation (2), so equation (2) alone cannot come within 25 percent.
+- The amplifier of the integrator has w_u of 1.1 to 1.45 MHz, against the 4 MHz that the architecture assumed. G/(C_F·w_u) is then about 0.77, so at N = 2 and tt the swings are near 1/1.77 = 0.56 of equation (2) (V_SIG - V_REF of the table is 0.52 of it on SKY130 and 0.47 on SG13G2), and equation (2) alone cannot come within 25 percent. At N = 8 the table gives 0.31 (SKY130) and 0.21 (SG13G2) for V_SIG - V_REF, and the share also moves with the corner (case U4 of the design review).
 
 The model itself holds once the fixed charge is taken out. V_SIG less V_REF/N of the zero-current run is 0.5941 V and 0.5803 V on SKY130 at N = 2 and 8, and 0.5384 V and 0.5325 V on SG13G2, which is 0.4, 1.0, 0.5 and 2.9 percent above the hand values.
 

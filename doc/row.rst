@@ -109,7 +109,7 @@ PHI_BC stays high. The bottom-plate control rises 100 ns after the top-plate con
 Testbench
 ---------
 
-``benches/row.sp`` runs integrator_n2 and ``benches/row_n8.sp`` integrator_n8, each closed by joining OUT and FB, with its input unit, its hold cell, the bolometers (R_B from 3.3 V to LINE_B, R_C from VCOM to LINE_C, R_S and R_CDS to ground) and 2 pF on LINE_S and LINE_CDS. Both include ``benches/row_parts.sp``. Five rows run one after another with R_S = R_CDS of 150, 140, 150, 160 and 150 kOhm, each set while its line is parked. V_REF and V_SIG are read across their capacitors 15 ns after the bottom-plate switch opens, before the output moves again. The testbench prints, for each N:
+``benches/row.sp`` runs integrator_n2 and ``benches/row_n8.sp`` integrator_n8, each closed by joining OUT and FB, with its input unit, its hold cell, the bolometers (R_B from the detector rail VDET to LINE_B, R_C from VCOM to LINE_C, R_S and R_CDS to ground) and 2 pF on LINE_S and LINE_CDS. Both include ``benches/row_parts.sp``. VDET is a rail of its own at 2·VCOM (3.3 V), never VDDA, because each count integrates (VDET - 2·VCOM)/R_B beside the pixel current and the hardwired code of the reference count cannot cancel it (see Equations in the integrator document). Five rows run one after another with R_S = R_CDS of 150, 140, 150, 160 and 150 kOhm, each set while its line is parked. V_REF and V_SIG are read across their capacitors 15 ns after the bottom-plate switch opens, before the output moves again. The testbench prints, for each N:
 
 .. list-table:: Figures of the row testbench
    :header-rows: 1

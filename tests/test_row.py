@@ -11,7 +11,7 @@ from test_amp_figures import STUDIES, FigureError, one_figure, read_figures
 VCOM = 1.65
 HIGH_KOHM, LOW_KOHM = 140.0, 160.0
 
-# share of plain equation (2) that a correct row keeps: the built amplifier keeps 0.51 to 0.58 of it
+# share of plain equation (2) that a correct row keeps at tt, 0.51 (SKY130) and 0.46 (SG13G2) after extraction
 LEAST, MOST = 0.4, 0.8
 
 # the held and the ideal reading of the zero-current difference may differ by the top-plate charge mismatch
